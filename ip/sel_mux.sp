@@ -1,0 +1,73 @@
+* sel_mux
+.subckt sel_mux ap an bp bn sp sn yp yn force value vbn vcc vdd vss
+
+* load the output
+xryp vcc yp vss rppd w=2u l=1.736u ; 260 ohm, 0.3 V swing at the slow corner where rppd is 9% high
+xryn vcc yn vss rppd w=2u l=1.736u
+
+* pass a or b
+xqap yn ap pass_a vss npn13G2 Nx=1
+xqan yp an pass_a vss npn13G2 Nx=1
+xqbp yn bp pass_b vss npn13G2 Nx=1
+xqbn yp bn pass_b vss npn13G2 Nx=1
+
+* shift the select down one VBE
+xqfp vcc sp follow_p vss npn13G2 Nx=1
+xqfn vcc sn follow_n vss npn13G2 Nx=1
+xmfp follow_p vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=2 ; 0.2 mA
+xmfn follow_n vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=2
+
+* steer the tail to a or b
+xqsa pass_a follow_p tail vss npn13G2 Nx=1
+xqsb pass_b follow_n tail vss npn13G2 Nx=1
+xmt tail vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=10 ; 1 mA
+
+* override the select
+xqoa pass_a force_a tail vss npn13G2 Nx=1 ; base sits above the highest follower level when forced, so this pair wins
+xqob pass_b force_b tail vss npn13G2 Nx=1
+
+* decode force and value
+xmvp value_n value vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmvn value_n value vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmap1 pick_a_n force vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmap2 pick_a_n value vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xman1 pick_a_n force stack_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xman2 stack_a value vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmbp1 pick_b_n force vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmbp2 pick_b_n value_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmbn1 pick_b_n force stack_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmbn2 stack_b value_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmaip pick_a pick_a_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmain pick_a pick_a_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmbip pick_b pick_b_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmbin pick_b pick_b_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* shift the picks to vcc
+xmla1 shift_a_n pick_a vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmla2 shift_a pick_a_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmla3 shift_a_n shift_a vcc vcc sg13_hv_pmos w=0.6u l=0.45u ng=1 ; weak, so the 1.2 V gates can flip it
+xmla4 shift_a shift_a_n vcc vcc sg13_hv_pmos w=0.6u l=0.45u ng=1
+xmlb1 shift_b_n pick_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmlb2 shift_b pick_b_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmlb3 shift_b_n shift_b vcc vcc sg13_hv_pmos w=0.6u l=0.45u ng=1
+xmlb4 shift_b shift_b_n vcc vcc sg13_hv_pmos w=0.6u l=0.45u ng=1
+
+* drive the dividers
+xmdap drive_a shift_a_n vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 ; about 1 kohm on, part of the top resistor
+xmdan drive_a shift_a_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmdbp drive_b shift_b_n vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2
+xmdbn drive_b shift_b_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* divide to 0.73 vcc, about 0.65 V below vcc
+xrat drive_a force_a vss rppd w=0.5u l=19.2u ; 10 kohm
+xrab force_a vss vss rppd w=0.5u l=56u ; 29 kohm
+xrbt drive_b force_b vss rppd w=0.5u l=19.2u
+xrbb force_b vss vss rppd w=0.5u l=56u
+
+* wire loads
+cw_yp yp vss 20f ; 200 um to the demux and the other mux
+cw_yn yn vss 20f ; 200 um to the demux and the other mux
+cw_follow_p follow_p vss 2f ; 10 um
+cw_follow_n follow_n vss 2f ; 10 um
+
+.ends sel_mux
