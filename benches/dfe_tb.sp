@@ -190,24 +190,22 @@ xmmrt mrt vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=10
 .nodeset v(xqbp.t)=0 v(xqbn.t)=0 v(xqfap.t)=0 v(xqfan.t)=0 v(xqfbp.t)=0 v(xqfbn.t)=0
 + v(xeven_plus.xqap.t)=0 v(xeven_plus.xqan.t)=0 v(xeven_plus.xqmp.t)=0 v(xeven_plus.xqmn.t)=0 v(xeven_plus.xqyp.t)=0 v(xeven_plus.xqyn.t)=0
 + v(xeven_plus.xqlp.t)=0 v(xeven_plus.xqln.t)=0 v(xeven_plus.xqtm.t)=0 v(xeven_plus.xqhm.t)=0 v(xeven_plus.xqsp.t)=0 v(xeven_plus.xqsn.t)=0
-+ v(xeven_plus.xqxp.t)=0 v(xeven_plus.xqxn.t)=0 v(xeven_plus.xqkp.t)=0 v(xeven_plus.xqkn.t)=0 v(xeven_plus.xqcp.t)=0 v(xeven_plus.xqcn.t)=0
-+ v(xeven_minus.xqap.t)=0 v(xeven_minus.xqan.t)=0 v(xeven_minus.xqmp.t)=0 v(xeven_minus.xqmn.t)=0 v(xeven_minus.xqyp.t)=0 v(xeven_minus.xqyn.t)=0
-+ v(xeven_minus.xqlp.t)=0 v(xeven_minus.xqln.t)=0 v(xeven_minus.xqtm.t)=0 v(xeven_minus.xqhm.t)=0 v(xeven_minus.xqsp.t)=0 v(xeven_minus.xqsn.t)=0
-+ v(xeven_minus.xqxp.t)=0 v(xeven_minus.xqxn.t)=0 v(xeven_minus.xqkp.t)=0 v(xeven_minus.xqkn.t)=0 v(xeven_minus.xqcp.t)=0 v(xeven_minus.xqcn.t)=0
-+ v(xodd_plus.xqap.t)=0 v(xodd_plus.xqan.t)=0 v(xodd_plus.xqmp.t)=0 v(xodd_plus.xqmn.t)=0 v(xodd_plus.xqyp.t)=0 v(xodd_plus.xqyn.t)=0
-+ v(xodd_plus.xqlp.t)=0 v(xodd_plus.xqln.t)=0 v(xodd_plus.xqtm.t)=0 v(xodd_plus.xqhm.t)=0 v(xodd_plus.xqsp.t)=0 v(xodd_plus.xqsn.t)=0
-+ v(xodd_plus.xqxp.t)=0 v(xodd_plus.xqxn.t)=0 v(xodd_plus.xqkp.t)=0 v(xodd_plus.xqkn.t)=0 v(xodd_plus.xqcp.t)=0 v(xodd_plus.xqcn.t)=0
++ v(xeven_plus.xqkp.t)=0 v(xeven_plus.xqkn.t)=0 v(xeven_plus.xqcp.t)=0 v(xeven_plus.xqcn.t)=0 v(xeven_minus.xqap.t)=0 v(xeven_minus.xqan.t)=0
++ v(xeven_minus.xqmp.t)=0 v(xeven_minus.xqmn.t)=0 v(xeven_minus.xqyp.t)=0 v(xeven_minus.xqyn.t)=0 v(xeven_minus.xqlp.t)=0 v(xeven_minus.xqln.t)=0
++ v(xeven_minus.xqtm.t)=0 v(xeven_minus.xqhm.t)=0 v(xeven_minus.xqsp.t)=0 v(xeven_minus.xqsn.t)=0 v(xeven_minus.xqkp.t)=0 v(xeven_minus.xqkn.t)=0
++ v(xeven_minus.xqcp.t)=0 v(xeven_minus.xqcn.t)=0 v(xodd_plus.xqap.t)=0 v(xodd_plus.xqan.t)=0 v(xodd_plus.xqmp.t)=0 v(xodd_plus.xqmn.t)=0
++ v(xodd_plus.xqyp.t)=0 v(xodd_plus.xqyn.t)=0 v(xodd_plus.xqlp.t)=0 v(xodd_plus.xqln.t)=0 v(xodd_plus.xqtm.t)=0 v(xodd_plus.xqhm.t)=0
++ v(xodd_plus.xqsp.t)=0 v(xodd_plus.xqsn.t)=0 v(xodd_plus.xqkp.t)=0 v(xodd_plus.xqkn.t)=0 v(xodd_plus.xqcp.t)=0 v(xodd_plus.xqcn.t)=0
 + v(xodd_minus.xqap.t)=0 v(xodd_minus.xqan.t)=0 v(xodd_minus.xqmp.t)=0 v(xodd_minus.xqmn.t)=0 v(xodd_minus.xqyp.t)=0 v(xodd_minus.xqyn.t)=0
 + v(xodd_minus.xqlp.t)=0 v(xodd_minus.xqln.t)=0 v(xodd_minus.xqtm.t)=0 v(xodd_minus.xqhm.t)=0 v(xodd_minus.xqsp.t)=0 v(xodd_minus.xqsn.t)=0
-+ v(xodd_minus.xqxp.t)=0 v(xodd_minus.xqxn.t)=0 v(xodd_minus.xqkp.t)=0 v(xodd_minus.xqkn.t)=0 v(xodd_minus.xqcp.t)=0 v(xodd_minus.xqcn.t)=0
-+ v(xmonitor.xqap.t)=0 v(xmonitor.xqan.t)=0 v(xmonitor.xqmp.t)=0 v(xmonitor.xqmn.t)=0 v(xmonitor.xqyp.t)=0 v(xmonitor.xqyn.t)=0
-+ v(xmonitor.xqlp.t)=0 v(xmonitor.xqln.t)=0 v(xmonitor.xqtm.t)=0 v(xmonitor.xqhm.t)=0 v(xmonitor.xqsp.t)=0 v(xmonitor.xqsn.t)=0
-+ v(xmonitor.xqxp.t)=0 v(xmonitor.xqxn.t)=0 v(xmonitor.xqkp.t)=0 v(xmonitor.xqkn.t)=0 v(xmonitor.xqcp.t)=0 v(xmonitor.xqcn.t)=0
-+ v(xmux_even.xqap.t)=0 v(xmux_even.xqan.t)=0 v(xmux_even.xqbp.t)=0 v(xmux_even.xqbn.t)=0 v(xmux_even.xqfp.t)=0 v(xmux_even.xqfn.t)=0
-+ v(xmux_even.xqsa.t)=0 v(xmux_even.xqsb.t)=0 v(xmux_even.xqoa.t)=0 v(xmux_even.xqob.t)=0 v(xmux_odd.xqap.t)=0 v(xmux_odd.xqan.t)=0
-+ v(xmux_odd.xqbp.t)=0 v(xmux_odd.xqbn.t)=0 v(xmux_odd.xqfp.t)=0 v(xmux_odd.xqfn.t)=0 v(xmux_odd.xqsa.t)=0 v(xmux_odd.xqsb.t)=0
-+ v(xmux_odd.xqoa.t)=0 v(xmux_odd.xqob.t)=0 v(xqdyep.t)=0 v(xqdyen.t)=0 v(xqdyop.t)=0 v(xqdyon.t)=0
-+ v(xqmrp.t)=0 v(xqmrn.t)=0
++ v(xodd_minus.xqkp.t)=0 v(xodd_minus.xqkn.t)=0 v(xodd_minus.xqcp.t)=0 v(xodd_minus.xqcn.t)=0 v(xmonitor.xqap.t)=0 v(xmonitor.xqan.t)=0
++ v(xmonitor.xqmp.t)=0 v(xmonitor.xqmn.t)=0 v(xmonitor.xqyp.t)=0 v(xmonitor.xqyn.t)=0 v(xmonitor.xqlp.t)=0 v(xmonitor.xqln.t)=0
++ v(xmonitor.xqtm.t)=0 v(xmonitor.xqhm.t)=0 v(xmonitor.xqsp.t)=0 v(xmonitor.xqsn.t)=0 v(xmonitor.xqkp.t)=0 v(xmonitor.xqkn.t)=0
++ v(xmonitor.xqcp.t)=0 v(xmonitor.xqcn.t)=0 v(xmux_even.xqap.t)=0 v(xmux_even.xqan.t)=0 v(xmux_even.xqbp.t)=0 v(xmux_even.xqbn.t)=0
++ v(xmux_even.xqfp.t)=0 v(xmux_even.xqfn.t)=0 v(xmux_even.xqsa.t)=0 v(xmux_even.xqsb.t)=0 v(xmux_even.xqoa.t)=0 v(xmux_even.xqob.t)=0
++ v(xmux_odd.xqap.t)=0 v(xmux_odd.xqan.t)=0 v(xmux_odd.xqbp.t)=0 v(xmux_odd.xqbn.t)=0 v(xmux_odd.xqfp.t)=0 v(xmux_odd.xqfn.t)=0
++ v(xmux_odd.xqsa.t)=0 v(xmux_odd.xqsb.t)=0 v(xmux_odd.xqoa.t)=0 v(xmux_odd.xqob.t)=0 v(xqdyep.t)=0 v(xqdyen.t)=0
++ v(xqdyop.t)=0 v(xqdyon.t)=0 v(xqmrp.t)=0 v(xqmrn.t)=0
 
 .control
 set num_threads=1

@@ -77,9 +77,8 @@ class Corner:
             f".include {ROOT / 'channel' / 'line_card.sp'}",
             f".include {ROOT / 'channel' / 'driver.sp'}",
             "",
-            "* The lane's operating point is found by a pseudo-transient from the start, because",
-            "* Newton iteration from zero, gmin stepping and source stepping all fail on the whole deck.",
-            "* The tolerances are loosened to 100 pA and 10 uV, far below the lane's mA and mV signals.",
+            "* Loosen the current and voltage tolerances to 100 pA and 10 uV, far below the lane's mA and",
+            "* mV signals, because a lone monitor sampler has no operating point at the defaults.",
             ".option abstol=1e-10 vntol=1e-5",
             "",
         ]
@@ -263,7 +262,7 @@ def pulse_response(corner, ui, label):
     lines += [
         ".control",
         "set num_threads=1",
-        "optran 0 0 0 1n 1u 0",
+        "optran 1 1 1 1n 1u 0",
         "set wr_singlescale",
         f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         "linearize v(dp) v(dn)",
@@ -311,7 +310,7 @@ def clock_instants(corner, periods_per_code=2):
         f"vdn dn 0 {corner.vcc - 0.25}",
         ".control",
         "set num_threads=1",
-        "optran 0 0 0 1n 1u 0",
+        "optran 1 1 1 1n 1u 0",
         "set wr_singlescale",
         f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         "linearize v(cka) v(ckab) v(ckb) v(ckbb)",
@@ -362,7 +361,7 @@ def threshold_step(corner):
             sampler_line("s", "ckp ckn", "q", [f"th{i}" for i in range(7)], "0", ["0"] * 6, 0),
             ".control",
             "set num_threads=1",
-        "optran 0 0 0 1n 1u 0",
+        "optran 1 1 1 1n 1u 0",
         "set wr_singlescale",
             f"dc vdp {corner.vcc - 0.6} {corner.vcc + 0.2} 0.5m",
             "let vin = v(dp) - v(dn)",
@@ -410,7 +409,7 @@ def sampler_aperture(corner, even_instant):
         "rsn srcn dn 50",
         ".control",
         "set num_threads=1",
-        "optran 0 0 0 1n 1u 0",
+        "optran 1 1 1 1n 1u 0",
         "set wr_singlescale",
         f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         "linearize v(dp) v(dn) v(cka) v(ckab) v(ep) v(epb)",
@@ -514,11 +513,7 @@ def lane_subset(corner, keep, name):
 
 
 def front_end_state(corner, lines):
-    """Operating point of termination, bias and CTLE with the channel, as .ic lines for the whole lane.
-
-    The whole lane has no operating point that ngspice can find, so the lane starts from this
-    state with every other node at zero and settles within a nanosecond, well before the first bit.
-    """
+    """Operating point of termination, bias and CTLE with the channel, as .nodeset lines for the whole lane."""
     subset = lane_subset(corner, {"xterm", "xbias", "xctle"}, "lane_front_end")
     deck = [line.replace(str(ROOT / "ip" / "lane.sp"), str(subset)) for line in lines]
     deck += [".control", "set num_threads=1", "op", "print all", "quit 0", ".endc", ".end"]
@@ -530,8 +525,8 @@ def front_end_state(corner, lines):
             continue
         node = parts[0].lower()
         if node.startswith(("xlane.", "xchannel.", "xdriver.", "txp", "txn", "padp", "padn")):
-            kept.append(f".ic v({node})={float(parts[2]):.6g}")
-    if not any(line.startswith(".ic v(xlane.vbn)=") for line in kept):
+            kept.append(f".nodeset v({node})={float(parts[2]):.6g}")
+    if not any(line.startswith(".nodeset v(xlane.vbn)=") for line in kept):
         fail("the front end's operating point holds no vbn")
     return kept
 
@@ -588,9 +583,10 @@ def lane_deck(corner, bits, code, tap_code):
     lines += [
         ".control",
         "set num_threads=1",
+        "optran 1 1 1 1n 1u 0",
         "set wr_singlescale",
         f"save {saved} vvcc#branch vvdd#branch",
-        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic",
+        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         "linearize",
         "wrdata lane_fast.txt " + " ".join(f"v({net})" for net in FAST_NETS) + " vvcc#branch vvdd#branch",
         "wrdata lane_out.txt " + " ".join(f"v({net})" for net in OUTPUTS),

@@ -47,12 +47,11 @@ cw_ckn ckn 0 20f
 * Left free, the self-heating nodes can reach NaN in the first Newton steps and the operating point fails.
 .nodeset v(xs0.xqap.t)=0 v(xs0.xqan.t)=0 v(xs0.xqmp.t)=0 v(xs0.xqmn.t)=0 v(xs0.xqyp.t)=0 v(xs0.xqyn.t)=0
 + v(xs0.xqlp.t)=0 v(xs0.xqln.t)=0 v(xs0.xqtm.t)=0 v(xs0.xqhm.t)=0 v(xs0.xqsp.t)=0 v(xs0.xqsn.t)=0
-+ v(xs0.xqxp.t)=0 v(xs0.xqxn.t)=0 v(xs0.xqkp.t)=0 v(xs0.xqkn.t)=0 v(xs0.xqcp.t)=0 v(xs0.xqcn.t)=0
-+ v(xs1.xqap.t)=0 v(xs1.xqan.t)=0 v(xs1.xqmp.t)=0 v(xs1.xqmn.t)=0 v(xs1.xqyp.t)=0 v(xs1.xqyn.t)=0
-+ v(xs1.xqlp.t)=0 v(xs1.xqln.t)=0 v(xs1.xqtm.t)=0 v(xs1.xqhm.t)=0 v(xs1.xqsp.t)=0 v(xs1.xqsn.t)=0
-+ v(xs1.xqxp.t)=0 v(xs1.xqxn.t)=0 v(xs1.xqkp.t)=0 v(xs1.xqkn.t)=0 v(xs1.xqcp.t)=0 v(xs1.xqcn.t)=0
-+ v(xqbp.t)=0 v(xqbn.t)=0 v(xqfp.t)=0 v(xqfn.t)=0 v(xql0p.t)=0 v(xql0n.t)=0
-+ v(xql1p.t)=0 v(xql1n.t)=0
++ v(xs0.xqkp.t)=0 v(xs0.xqkn.t)=0 v(xs0.xqcp.t)=0 v(xs0.xqcn.t)=0 v(xs1.xqap.t)=0 v(xs1.xqan.t)=0
++ v(xs1.xqmp.t)=0 v(xs1.xqmn.t)=0 v(xs1.xqyp.t)=0 v(xs1.xqyn.t)=0 v(xs1.xqlp.t)=0 v(xs1.xqln.t)=0
++ v(xs1.xqtm.t)=0 v(xs1.xqhm.t)=0 v(xs1.xqsp.t)=0 v(xs1.xqsn.t)=0 v(xs1.xqkp.t)=0 v(xs1.xqkn.t)=0
++ v(xs1.xqcp.t)=0 v(xs1.xqcn.t)=0 v(xqbp.t)=0 v(xqbn.t)=0 v(xqfp.t)=0 v(xqfn.t)=0
++ v(xql0p.t)=0 v(xql0n.t)=0 v(xql1p.t)=0 v(xql1n.t)=0
 
 * input: base + step x stair + swing x toggle, at collector level
 * stair steps through 0 to 15 in bit-reversed order so that each decision follows a mixed history

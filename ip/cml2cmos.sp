@@ -33,14 +33,14 @@ xm13 xn an vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, keeps ap and an light
 * average the two phases
 * The cross-coupled pair pulls yp and yn into step, which cancels the trip-point error of
 * the first inverters and holds the duty cycle near 50% at every corner.
-xm14 yp xp vss vss sg13_lv_nmos w=0.3u l=0.13u ; fanout 2
-xm15 yp xp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; fanout 2
-xm16 yn xn vss vss sg13_lv_nmos w=0.3u l=0.13u ; fanout 2
-xm17 yn xn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; fanout 2
-xm18 yn yp vss vss sg13_lv_nmos w=0.25u l=0.13u ; just weaker than xm14 to xm17
-xm19 yn yp latch vdd sg13_lv_pmos w=0.5u l=0.13u ; just weaker than xm14 to xm17
-xm20 yp yn vss vss sg13_lv_nmos w=0.25u l=0.13u ; just weaker than xm14 to xm17
-xm21 yp yn latch vdd sg13_lv_pmos w=0.5u l=0.13u ; just weaker than xm14 to xm17
+xm14 yp xp vss vss sg13_lv_nmos w=0.25u l=0.13u ; fanout 2.5
+xm15 yp xp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; fanout 2.5
+xm16 yn xn vss vss sg13_lv_nmos w=0.25u l=0.13u ; fanout 2.5
+xm17 yn xn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; fanout 2.5
+xm18 yn yp vss vss sg13_lv_nmos w=0.2u l=0.13u ; just weaker than xm14 to xm17
+xm19 yn yp latch vdd sg13_lv_pmos w=0.4u l=0.13u ; just weaker than xm14 to xm17
+xm20 yp yn vss vss sg13_lv_nmos w=0.2u l=0.13u ; just weaker than xm14 to xm17
+xm21 yp yn latch vdd sg13_lv_pmos w=0.4u l=0.13u ; just weaker than xm14 to xm17
 
 * release the latch in power-down
 * With vbn at vss both ap and an sit at vss, so xm14 and xm16 pull yp and yn low together
@@ -52,9 +52,9 @@ xm25 latch idle vdd vdd sg13_lv_pmos w=1u l=0.13u ; shared header, wide so the l
 
 * drive the output
 xm26 out yn vss vss sg13_lv_nmos w=0.5u l=0.13u ; about 10 fF of wire and clock buffer
-xm27 out yn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; about 10 fF, the strong pull-up centres the duty cycle
+xm27 out yn vdd vdd sg13_lv_pmos w=1.1u l=0.13u ; about 10 fF, the strong pull-up centres the duty cycle
 
 * balance the other phase
 xm28 vss yp vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate load only, matches xm26
-xm29 vdd yp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; gate load only, matches xm27
+xm29 vdd yp vdd vdd sg13_lv_pmos w=1.1u l=0.13u ; gate load only, matches xm27
 .ends

@@ -42,8 +42,8 @@ xrsn vcc qn vss rppd w=2u l=1.736u
 * pass the master while ckp is high
 xqsp qn mp pass_s vss npn13G2 Nx=1
 xqsn qp mn pass_s vss npn13G2 Nx=1
-xqxp qp mp mp vss npn13G2 Nx=1 ; collector-base junction only, cancels the slave kickback
-xqxn qn mn mn vss npn13G2 Nx=1
+xcxp qp mp cap_cmim w=1.45u l=1.45u ; 3.4 fF, cancels the pass pair Cbc so the last decision does not tilt the master
+xcxn qn mn cap_cmim w=1.45u l=1.45u
 
 * hold the slave while ckn is high
 xqkp qn qp latch_s vss npn13G2 Nx=1

@@ -18,7 +18,20 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/lane.sp` join
 
 ## Results
 
-RESULTS_TABLE
+The figures below are the first cut's. Every transistor figure is from the schematic with estimated wire loads (no block is drawn yet) and names the run that made it. The whole transistor lane does not run yet, because ngspice finds no operating point for the whole deck, so the lane's PRBS, eye, energy and agreement rows are still open and listed in `signoff/pending`.
+
+| Figure | Value | Limit | Source | Run |
+|---|---|---|---|---|
+| PRBS7 errors, 16 Gb/s at tt | not run yet | 0 | transistors | `signoff run signoff/lane.toml`, bench `lane` (pending) |
+| Interpolator, backward steps over 64 codes | 0 at tt | 0 | transistors | `signoff sim signoff/lane.toml interp --corner tt` |
+| Interpolator INL at 8 GHz | 3.9 deg at tt | 15 deg | transistors | `signoff sim signoff/lane.toml interp --corner tt` |
+| CTLE output under cal_short, 800 mVppd PRBS7 at the pads | 0.050 mV at tt | 1 mV (project row) | transistors | `signoff sim signoff/lane.toml ctle --corner tt` |
+| CTLE peaking at 8 GHz | 7.9 dB at tt | 6 to 9 dB (budget) | transistors | `signoff sim signoff/lane.toml ctle --corner tt` |
+| Channel loss at 8 GHz | 14.0 dB | 14 dB | channel model | `python3 benches/channel.py` (run by `tests/test_channel.py`) |
+| Channel pulse against FFT of S21 | 0.004% of peak | | channel model | `python3 benches/channel.py` |
+| E of the Gaussian pulse, centre and 0.5 T early | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | model | `python3 -m pytest tests/test_model.py` |
+| BER at Q = 5.99781 | 9.99982e-10 | 1e-9 | model | `python3 -m pytest tests/test_model.py` |
+| 6 dB bandwidth of a Gaussian of sigma alpha T | 0.18739/(alpha T) | 0.1874/(alpha T) | model | `python3 -m pytest tests/test_model.py` |
 
 ## Sign-off
 
