@@ -6,8 +6,7 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
 .include sg13g2_esd.lib
-.temp 27
-.param vdd=1.2 vcc=2.5
+* The corner sets .temp, vdd and vcc, so the deck runs under signoff sim or signoff run.
 
 .include ../ip/ctle.sp
 .include ../ip/rx_term.sp
