@@ -46,9 +46,22 @@ Without realignment, the odd demux's second stage would have changed its b bit a
 
 In the ngspice control language ``>`` and ``<`` are redirections, so comparisons in the first bench wrote stray files and went wrong without an error. The bench uses ``gt`` and ``lt``, and every measure starts from a sentinel so that a failed measure ends the run with exit code 1.
 
+sampler and sel_mux
+-------------------
+
+With the threshold DAC in the clocked master's loads, the decided threshold at code 64 was about 1.4 times the static one, because the DAC current stays on while the data pair's balancing current fades at the latch edge. Moving the DAC into the clocked tails gave the opposite error (0.4 times). An unclocked, degenerated preamplifier now carries the DACs, so the threshold is its static balance point (``benches/sampler_tb.sp``).
+
+The DAC drains on split-tail emitters put about 110 fF on each emitter and made a peaking stage with a long memory. The preamplifier uses a common tail, and the DAC currents enter its collectors behind a cascode whose gate is tied to VCC.
+
+The slave pass pair's collector-base capacitance kicked back into the master and gave 18 to 20 mV of hysteresis. Cross-coupled cap_cmim neutralisers bring it below 1.5 mV at tt.
+
+A 300 mV swing at tt gave VBC of 0.31 to 0.33 V at ss_cold, so the sampler and mux loads were reduced, and their swing at tt is about 0.27 V and 0.25 V.
+
+A resistor-divider level for the select override lost 30% of the mux output at ss_hot. An Nx=8 diode at 4 uA now sets the level, which tracks VBE.
+
 Lane bench
 ----------
 
 With a maximum time step of 10 ps, the lane's transient stopped with "timestep too small" in the interpolator's input pair when its code lines moved. The lane bench now limits the step to 5 ps.
 
-Neither Newton iteration from zero, gmin stepping, source stepping nor ngspice's pseudo-transient finds an operating point for the whole lane, although each block converges alone. A lone monitor sampler (mon=1) already fails at the default tolerances, and converges with abstol at 100 pA and vntol at 10 uV. The bench therefore loosens those two tolerances, and starts the whole lane from the operating point of its front end (termination, bias and CTLE with the channel), found alone. This is still open: see the pending list.
+Neither Newton iteration from zero, gmin stepping, source stepping nor ngspice's pseudo-transient finds an operating point for the whole lane, although each block converges alone. A lone monitor sampler (mon=1) already fails at the default tolerances, and converges with abstol at 100 pA and vntol at 10 uV. The bench therefore loosens those two tolerances and gives the whole lane the operating point of its front end (termination, bias and CTLE with the channel) as .nodeset lines. The pulse decks then converge at every corner, but the clock-instant deck and the whole lane still do not. The NaN comes from the thermal nodes of the npn13G2 self-heating network, and the sampler testbench converges once every HBT thermal node is given a .nodeset of 0 and vbn one of 1.05 V. That fix is not yet in the lane bench, so this failure is still open (see the pending list).

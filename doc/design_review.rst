@@ -21,7 +21,7 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - Samplers fed from the CTLE's emitter followers put the clock pair of every sampler stack into saturation at ss_cold (VBC about +0.8 V).
      - serious
      - The data pairs are driven straight from the CTLE collectors. Only clock and select inputs come from emitter followers. The CTLE's load includes the five sampler inputs and their wires.
-     - The sampler and CTLE benches (``benches/sampler_tb.sp``, ``benches/ctle_tb.sp``) print the least VBC margin and tail voltage at ss_cold. The lane deck drives the samplers from the CTLE collectors.
+     - ``benches/ctle_tb.sp`` prints the largest VBC and the least tail voltage at every corner under sign-off. ``benches/sampler_tb.sp`` prints the same for the sampler, but runs on its own at tt and is not in the configuration yet (pending). The lane deck drives the samplers from the CTLE collectors.
    * - DR3
      - A cursor taken as a 50% point conditioned on one reference bit is undefined wherever the eye is open, so h can land on the inner eye level.
      - serious
@@ -36,17 +36,17 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - The select mux's output is right for about one UI only, and a first demux stage clocked in phase with the stream's own edge captures inside the wrong interval.
      - serious
      - Each stream's first 1:2 stage is clocked from the divider latch that switches on the other stream's edge.
-     - The lane bench prints the capture margin at both sides of the window for each stream at every corner. ``benches/divider_tb.sp`` prints the same margins on the divider and demux alone.
+     - ``benches/divider_tb.sp`` prints the capture margin at both sides of the window for each stream, on the dividers and demux alone. The lane bench prints the same margins in the whole lane at every corner once that runs (pending).
    * - DR6
      - The model mapped codes to phases relative to code 0, so its best code sampled the transistor lane about half a UI away.
      - serious
      - The lane bench measures the absolute sampling instant of every code through the interpolator, clock buffer and sampler, and the pulse response from pad to sampler input, at the same corner, and gives both to the model.
-     - The lane bench prints the offset between the model's and the transistors' sampling instants at every corner.
+     - The lane bench prints the offset between the model's and the transistors' sampling instants at every corner once the whole lane runs (pending).
    * - DR7
      - With both odd samplers resolving 1 during offset trim, the even mux never shows the even -h sampler, so its trim runs to an end and raises a false exhausted flag.
      - serious
      - A select override per stream (sel_force, sel_value) lets calibration observe each data sampler alone.
-     - ``benches/dfe_tb.sp`` exercises the override. The logic-bench case with same-sign offsets is not built yet (pending).
+     - The override is in ``ip/sel_mux.sp``, and no bench exercises it yet. The logic-bench case with same-sign offsets is not built yet (pending).
    * - DR8
      - Binary interpolator codes glitch by up to 84 degrees at quadrant boundaries, and the 4 GHz mode was not characterised.
      - serious

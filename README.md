@@ -18,14 +18,14 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/lane.sp` join
 
 ## Results
 
-The figures below are the first cut's. Every transistor figure is from the schematic with estimated wire loads (no block is drawn yet) and names the run that made it. The whole transistor lane does not run yet, because ngspice finds no operating point for the whole deck, so the lane's PRBS, eye, energy and agreement rows are still open and listed in `signoff/pending`.
+The figures below are the first cut's. Every transistor figure is from the schematic with estimated wire loads (no block is drawn yet) and names the run that made it. The whole transistor lane does not run yet. The lane bench measures the pulse responses at every corner and then stops, because ngspice finds no operating point for its clock-instant deck or for the whole lane, so the lane's PRBS, eye, energy, agreement and model-opening rows are still open and listed in `signoff/pending`.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
 | PRBS7 errors, 16 Gb/s at tt | not run yet | 0 | transistors | `signoff run signoff/lane.toml`, bench `lane` (pending) |
-| Interpolator, backward steps over 64 codes | 0 at tt | 0 | transistors | `signoff sim signoff/lane.toml interp --corner tt` |
-| Interpolator INL at 8 GHz | 3.9 deg at tt | 15 deg | transistors | `signoff sim signoff/lane.toml interp --corner tt` |
-| CTLE output under cal_short, 800 mVppd PRBS7 at the pads | 0.050 mV at tt | 1 mV (project row) | transistors | `signoff sim signoff/lane.toml ctle --corner tt` |
+| Interpolator, backward steps over 64 codes | 0 at every corner | 0 | transistors | `signoff run signoff/lane.toml`, bench `interp`, CI run of commit 8b7110a |
+| Interpolator INL at 8 GHz | 2.98 to 9.10 deg over corners (worst ff_cold) | 15 deg | transistors | `signoff run signoff/lane.toml`, bench `interp`, CI run of commit 8b7110a |
+| CTLE output under cal_short, 800 mVppd PRBS7 at the pads | 0.027 to 0.085 mV over corners (worst ss_hot) | 1 mV (project row) | transistors | `signoff run signoff/lane.toml`, bench `ctle`, CI run of commit 8b7110a |
 | CTLE peaking at 8 GHz | 7.9 dB at tt | 6 to 9 dB (budget) | transistors | `signoff sim signoff/lane.toml ctle --corner tt` |
 | Channel loss at 8 GHz | 14.0 dB | 14 dB | channel model | `python3 benches/channel.py` (run by `tests/test_channel.py`) |
 | Channel pulse against FFT of S21 | 0.004% of peak | | channel model | `python3 benches/channel.py` |
