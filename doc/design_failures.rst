@@ -59,9 +59,20 @@ A 300 mV swing at tt gave VBC of 0.31 to 0.33 V at ss_cold, so the sampler and m
 
 A resistor-divider level for the select override lost 30% of the mux output at ss_hot. An Nx=8 diode at 4 uA now sets the level, which tracks VBE.
 
+cml2cmos and tspc_deser
+-----------------------
+
+Early cuts of cml2cmos gave a duty cycle of 34 to 77% at 2 GHz. The hv-pmos outputs switch slowly and only partly, and a single-ended inverter after them trips far from their midpoint. Minimum first inverters, a cross-coupled pair that keeps both phases in step and 12.5 kohm loads give 48.6 to 52.8% over the corners (``benches/cml2cmos_tb.sp``).
+
+With vbn at vss both phases of cml2cmos pulled low against the cross-coupled pull-ups and drew 120 to 180 uA from VDD in power-down. A header on those pull-ups, switched off by an idle detector, brings that to about 0.03 uA.
+
+Capturing every deserialiser line on the falling edge of the fully buffered clock failed at ss_hot (174 bit errors), because the 150 to 270 ps of clock-tree delay moved the sample onto the next bit. Each line now has a retime flop on a lightly loaded inverted clock, and the shift, count and load flops share the buffered rising clock (``benches/tspc_deser_tb.sp``).
+
+With rst released during a high clock phase, the word boundary moved by one cycle between corners. The divider reset must therefore fall while ck is low or stopped, which the lane's div_rst does because the dividers hold ck2 still.
+
 Lane bench
 ----------
 
 With a maximum time step of 10 ps, the lane's transient stopped with "timestep too small" in the interpolator's input pair when its code lines moved. The lane bench now limits the step to 5 ps.
 
-Neither Newton iteration from zero, gmin stepping, source stepping nor ngspice's pseudo-transient finds an operating point for the whole lane, although each block converges alone. A lone monitor sampler (mon=1) already fails at the default tolerances, and converges with abstol at 100 pA and vntol at 10 uV. The bench therefore loosens those two tolerances and gives the whole lane the operating point of its front end (termination, bias and CTLE with the channel) as .nodeset lines. The pulse decks then converge at every corner, but the clock-instant deck and the whole lane still do not. The NaN comes from the thermal nodes of the npn13G2 self-heating network, and the sampler testbench converges once every HBT thermal node is given a .nodeset of 0 and vbn one of 1.05 V. That fix is not yet in the lane bench, so this failure is still open (see the pending list).
+Neither Newton iteration from zero, gmin stepping, source stepping nor ngspice's pseudo-transient finds an operating point for the whole lane, although each block converges alone. A lone monitor sampler (mon=1) already fails at the default tolerances, and converges with abstol at 100 pA and vntol at 10 uV. The bench therefore loosens those two tolerances and gives the whole lane the operating point of its front end (termination, bias and CTLE with the channel) as .nodeset lines. The pulse decks then converge at every corner, but the clock-instant deck and the whole lane still do not. The NaN comes from the thermal nodes of the npn13G2 self-heating network, and the sampler testbench converges once every HBT thermal node is given a .nodeset of 0 and vbn one of 1.05 V. The same .nodeset lines alone did not make the lane bench's clock-instant deck converge, so this failure is still open (see the pending list).
