@@ -44,7 +44,8 @@ cw_ckan ckan 0 20f
 cw_ckbp2 ckbp2 0 20f
 cw_ckbn2 ckbn2 0 20f
 
-* 96 bits of PRBS7 at 16 Gb/s, main cursor 200 mVppd-differential half swing, first postcursor 40% of it
+* 96 bits of PRBS7 at 16 Gb/s, collector level, main cursor +-200 mV differential
+* The waveform is the main cursor plus a copy delayed by one UI at 40%, both with 20 ps edges.
 * Bits 12, 19, 24, 31, 36, 43, 54, 55 carry a 30% main cursor after a transition, so a fixed threshold would
 * decide them wrongly and only the unrolled tap selected by the previous bit decides them correctly.
 vdp dsp 0 pwl(
@@ -203,9 +204,10 @@ xmmrt mrt vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=10
 + v(xmonitor.xqtm.t)=0 v(xmonitor.xqhm.t)=0 v(xmonitor.xqsp.t)=0 v(xmonitor.xqsn.t)=0 v(xmonitor.xqkp.t)=0 v(xmonitor.xqkn.t)=0
 + v(xmonitor.xqcp.t)=0 v(xmonitor.xqcn.t)=0 v(xmux_even.xqap.t)=0 v(xmux_even.xqan.t)=0 v(xmux_even.xqbp.t)=0 v(xmux_even.xqbn.t)=0
 + v(xmux_even.xqfp.t)=0 v(xmux_even.xqfn.t)=0 v(xmux_even.xqsa.t)=0 v(xmux_even.xqsb.t)=0 v(xmux_even.xqoa.t)=0 v(xmux_even.xqob.t)=0
-+ v(xmux_odd.xqap.t)=0 v(xmux_odd.xqan.t)=0 v(xmux_odd.xqbp.t)=0 v(xmux_odd.xqbn.t)=0 v(xmux_odd.xqfp.t)=0 v(xmux_odd.xqfn.t)=0
-+ v(xmux_odd.xqsa.t)=0 v(xmux_odd.xqsb.t)=0 v(xmux_odd.xqoa.t)=0 v(xmux_odd.xqob.t)=0 v(xqdyep.t)=0 v(xqdyen.t)=0
-+ v(xqdyop.t)=0 v(xqdyon.t)=0 v(xqmrp.t)=0 v(xqmrn.t)=0
++ v(xmux_even.xqda.t)=0 v(xmux_even.xqdb.t)=0 v(xmux_odd.xqap.t)=0 v(xmux_odd.xqan.t)=0 v(xmux_odd.xqbp.t)=0 v(xmux_odd.xqbn.t)=0
++ v(xmux_odd.xqfp.t)=0 v(xmux_odd.xqfn.t)=0 v(xmux_odd.xqsa.t)=0 v(xmux_odd.xqsb.t)=0 v(xmux_odd.xqoa.t)=0 v(xmux_odd.xqob.t)=0
++ v(xmux_odd.xqda.t)=0 v(xmux_odd.xqdb.t)=0 v(xqdyep.t)=0 v(xqdyen.t)=0 v(xqdyop.t)=0 v(xqdyon.t)=0
++ v(xqmrp.t)=0 v(xqmrn.t)=0
 
 .control
 set num_threads=1

@@ -68,16 +68,16 @@ vstair stair 0 pwl(0 0
 + 3327.5p 3 3347.5p 11 3577.5p 11 3597.5p 7 3827.5p 7 3847.5p 15
 + )
 vpreset preset 0 pwl(0 1
-+ 202.5p 1 222.5p 0 327.5p 0 347.5p 1 452.5p 1 472.5p 0
-+ 577.5p 0 597.5p 1 702.5p 1 722.5p 0 827.5p 0 847.5p 1
-+ 952.5p 1 972.5p 0 1077.5p 0 1097.5p 1 1202.5p 1 1222.5p 0
-+ 1327.5p 0 1347.5p 1 1452.5p 1 1472.5p 0 1577.5p 0 1597.5p 1
-+ 1702.5p 1 1722.5p 0 1827.5p 0 1847.5p 1 1952.5p 1 1972.5p 0
-+ 2077.5p 0 2097.5p -1 2202.5p -1 2222.5p 0 2327.5p 0 2347.5p -1
-+ 2452.5p -1 2472.5p 0 2577.5p 0 2597.5p -1 2702.5p -1 2722.5p 0
-+ 2827.5p 0 2847.5p -1 2952.5p -1 2972.5p 0 3077.5p 0 3097.5p -1
-+ 3202.5p -1 3222.5p 0 3327.5p 0 3347.5p -1 3452.5p -1 3472.5p 0
-+ 3577.5p 0 3597.5p -1 3702.5p -1 3722.5p 0 3827.5p 0 3847.5p -1
++ 202.5p 1 222.5p 0 327.5p 0 347.5p -1 452.5p -1 472.5p 0
++ 577.5p 0 597.5p 1 702.5p 1 722.5p 0 827.5p 0 847.5p -1
++ 952.5p -1 972.5p 0 1077.5p 0 1097.5p 1 1202.5p 1 1222.5p 0
++ 1327.5p 0 1347.5p -1 1452.5p -1 1472.5p 0 1577.5p 0 1597.5p 1
++ 1702.5p 1 1722.5p 0 1827.5p 0 1847.5p -1 1952.5p -1 1972.5p 0
++ 2077.5p 0 2097.5p 1 2202.5p 1 2222.5p 0 2327.5p 0 2347.5p -1
++ 2452.5p -1 2472.5p 0 2577.5p 0 2597.5p 1 2702.5p 1 2722.5p 0
++ 2827.5p 0 2847.5p -1 2952.5p -1 2972.5p 0 3077.5p 0 3097.5p 1
++ 3202.5p 1 3222.5p 0 3327.5p 0 3347.5p -1 3452.5p -1 3472.5p 0
++ 3577.5p 0 3597.5p 1 3702.5p 1 3722.5p 0 3827.5p 0 3847.5p -1
 + 3952.5p -1 3972.5p 0
 + )
 vtoggle toggle 0 pulse(-1 1 {tstart} {tedge} {tedge} {tper-tedge} {2*tper})

@@ -83,7 +83,7 @@ def main():
     add("rrst rsts rst 100")
     add("")
     for name, bits in zip(LINES, patterns):
-        add(f"* line {name}, PRBS7, each bit launched 20 ps after a rising clock edge")
+        add(f"* line {name}, PRBS7, each bit launched {LAUNCH * 1e12:.0f} ps after a rising clock edge")
         add(f"v{name} {name}s 0")
         deck.extend(pwl_lines(bits))
         add(f"r{name} {name}s {name} 100")
@@ -222,7 +222,7 @@ def main():
         add(f'echo "errors_{name} = $&errors_{name}"')
     add("let bits_compared = 2*nline*8*nword")
     add("")
-    add("* time the word clock against the eighth rising clock edge")
+    add("* time the word clock against the rising clock edge that loads word 1")
     add(f"let tck = {first_load:.4e} + {EDGE / 2:.1e}")
     add("let twr = -1")
     add("let twf = -1")
@@ -261,8 +261,10 @@ def main():
     add(".endc")
     add(".end")
     here = os.path.dirname(os.path.abspath(__file__))
-    with open(os.path.join(here, "tspc_deser_tb.sp"), "w") as f:
+    target = os.path.join(here, "tspc_deser_tb.sp")
+    with open(target, "w") as f:
         f.write("\n".join(deck) + "\n")
+    print(f"wrote {target}: {len(LINES)} lines, {WORDS} words, bits {BIT_MIN} to {BIT_MAX}")
 
 
 if __name__ == "__main__":

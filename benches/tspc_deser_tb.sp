@@ -386,7 +386,7 @@ let errors_m = line_errors[8]
 echo "errors_m = $&errors_m"
 let bits_compared = 2*nline*8*nword
 
-* time the word clock against the eighth rising clock edge
+* time the word clock against the rising clock edge that loads word 1
 let tck = 9.5000e-09 + 1.5e-11
 let twr = -1
 let twf = -1

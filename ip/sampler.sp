@@ -36,8 +36,8 @@ xqhm latch_m ckp tail_m vss npn13G2 Nx=1
 xmtm tail_m vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5 ; 0.5 mA
 
 * load the slave
-xrsp vcc qp vss rppd w=2u l=1.736u ; 260 ohm, 0.3 V swing at the slow corner where rppd is 9% high
-xrsn vcc qn vss rppd w=2u l=1.736u
+xrsp vcc qp vss rppd w=2u l=1.62u ; 245 ohm, under 0.3 V swing at the slow corner where rppd is 9% high
+xrsn vcc qn vss rppd w=2u l=1.62u
 
 * pass the master while ckp is high
 xqsp qn mp pass_s vss npn13G2 Nx=1

@@ -23,7 +23,7 @@ xqsb pass_b follow_n tail vss npn13G2 Nx=1
 xmt tail vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=10 ; 1 mA
 
 * override the select
-xqoa pass_a force_a tail vss npn13G2 Nx=1 ; base sits above the highest follower level when forced, so this pair wins
+xqoa pass_a force_a tail vss npn13G2 Nx=1
 xqob pass_b force_b tail vss npn13G2 Nx=1
 
 * decode force and value
@@ -52,17 +52,17 @@ xmlb2 shift_b pick_b_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmlb3 shift_b_n shift_b vcc vcc sg13_hv_pmos w=0.6u l=0.45u ng=1
 xmlb4 shift_b shift_b_n vcc vcc sg13_hv_pmos w=0.6u l=0.45u ng=1
 
-* drive the dividers
-xmdap drive_a shift_a_n vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 ; about 1 kohm on, part of the top resistor
+* drive the level shifting diodes
+xmdap drive_a shift_a_n vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 xmdan drive_a shift_a_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xmdbp drive_b shift_b_n vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2
+xmdbp drive_b shift_b_n vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 xmdbn drive_b shift_b_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* divide to 0.73 vcc, about 0.65 V below vcc
-xrat drive_a force_a vss rppd w=0.5u l=19.2u ; 10 kohm
-xrab force_a vss vss rppd w=0.5u l=56u ; 29 kohm
-xrbt drive_b force_b vss rppd w=0.5u l=19.2u
-xrbb force_b vss vss rppd w=0.5u l=56u
+* drop one small-current VBE below vcc
+xqda drive_a drive_a force_a vss npn13G2 Nx=8 ; large and starved, its VBE sits well below that of the 0.2 mA select followers, so the override pair wins
+xqdb drive_b drive_b force_b vss npn13G2 Nx=8
+xmda force_a vbn vss vss sg13_hv_nmos w=1u l=4.6u ng=1 m=2 ; 4 uA
+xmdb force_b vbn vss vss sg13_hv_nmos w=1u l=4.6u ng=1 m=2
 
 * wire loads
 cw_yp yp vss 20f ; 200 um to the demux and the other mux
