@@ -3,13 +3,25 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 
-.PHONY: setup lane model channel test unit signoff pending plots clean
+.PHONY: setup lane lane-corners model channel test unit signoff pending plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner tt
+
+# the transistor lane at every corner, one ngspice thread each, about 35 CPU-minutes a corner
+lane-corners: setup
+	@mkdir -p build
+	@status=0; pids=""; \
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  LANE_CORNERS=all signoff sim $(CONFIG) lane --corner $$corner --out build/lane-$$corner > build/lane-$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt ss_hot ss_cold ff_cold; do echo "== $$corner"; grep -v '^lane:' build/lane-$$corner.log; done; \
+	exit $$status
 
 model: setup
 	signoff sim $(CONFIG) model --corner tt
@@ -21,7 +33,8 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG) | tee build/signoff.log; test "$${PIPESTATUS[0]}" -eq 0
+	@mkdir -p build
+	signoff run $(CONFIG) > build/signoff.log 2>&1; status=$$?; cat build/signoff.log; exit $$status
 
 pending:
 	@echo "Pending rows (signoff/pending):"

@@ -2,7 +2,6 @@
 """Channel loss and pulse response through the line card model."""
 
 import argparse
-import os
 import shutil
 import subprocess
 import sys

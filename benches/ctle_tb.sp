@@ -156,8 +156,8 @@ let out_max = -1e30
 let out_min = -1e30
 meas tran vbc_p_max max vbc_p
 meas tran vbc_n_max max vbc_n
-meas tran tail_p_min min v(xa.xctle.e1)
-meas tran tail_n_min min v(xa.xctle.e2)
+meas tran tail_p_min min v(xa.xctle.t1)
+meas tran tail_n_min min v(xa.xctle.t2)
 meas tran out_max max out_a
 meas tran out_min min out_a
 if (vbc_p_max < -1e29) | (vbc_n_max < -1e29) | (tail_p_min < -1e29) | (tail_n_min < -1e29) | (out_max < -1e29) | (out_min < -1e29)
@@ -195,8 +195,8 @@ meas tran res_chan_max max residual_c from=0.5n to=8.3n
 meas tran res_chan_min min residual_c from=0.5n to=8.3n
 meas tran vbc_p_max max vbc_p
 meas tran vbc_n_max max vbc_n
-meas tran tail_p_min min v(xa.xctle.ed1)
-meas tran tail_n_min min v(xa.xctle.ed2)
+meas tran tail_p_min min v(xa.xctle.t1)
+meas tran tail_n_min min v(xa.xctle.t2)
 if (res_max < -1e29) | (res_min < -1e29) | (res_chan_max < -1e29) | (res_chan_min < -1e29) | (vbc_p_max < -1e29) | (vbc_n_max < -1e29) | (tail_p_min < -1e29) | (tail_n_min < -1e29)
   echo "ctle_tb: cal measure failed"
   quit 1

@@ -3,10 +3,7 @@
 
 import argparse
 import os
-import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -14,59 +11,64 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tacklane import measure, model, prbs  # noqa: E402
+from tacklane import bench, measure, model, prbs  # noqa: E402
+
+bench.NAME = "lane"
 
 UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 20e-12
-CLOCK_START = 20e-12
 STEP = 1e-12
 MAX_STEP = 5e-12
+# At 5 ps the trapezoidal steps let an npn13G2 thermal node run to NaN in the whole lane
+# ("temperature limiting function received NaN" and "timestep too small"), with either solver.
+LANE_MAX_STEP = 3e-12
 SEED = 0x7F
 
+# start-up from zero
+# The whole lane has no DC operating point, so every deck starts with uic from zero
+# and ramps the supplies, IREF and the common modes in over RAMP. The bias brings every
+# tail within 1% 10 to 16 ns after power-up, so block measurements begin at SETTLE, and
+# the lane releases div_rst at RESET_SETTLE, which puts its first compared bit after it.
+RAMP = 1e-9
+IREF = 50e-6
+SETTLE = 16e-9
+RESET_SETTLE = 11.5e-9
+CLOCK_SWING = 0.3
+DATA_SWING = 0.4
+
+# pulse record, long enough for the skin-effect tail to fall below TAIL_LIMIT
+PULSE_LEAD = 4
+PULSE_SPAN = 64
+TAIL_LIMIT = 0.1e-3
+TAIL_FIT = 16
+TAIL_EXTEND = 400
+
 # lane deck timing
-RESET_RELEASE = CLOCK_START + 8 * PERIOD + PERIOD / 4
-FIRST_BIT = CLOCK_START + 16 * PERIOD
-LANE_BITS = 256
-SETTLE_BITS = 32
+RESET_RELEASE = RESET_SETTLE + PERIOD / 4
+FIRST_BIT = RESET_RELEASE + 8 * PERIOD
+LANE_BITS = 232
+SETTLE_BITS = 8
 WORD_BITS = 64
+WORD_PERIOD = 32 * PERIOD
+MIN_LATENCY_BITS = WORD_BITS
 
-# word alignment of the design
+# word mapping of the design
 WORD_MAPPING = {"line_order": (0, 1, 2, 3), "oldest_first": True, "odd_first": True, "interleaved": True}
-# Time from the odd sampling edge of a word's oldest bit to the rx_clk falling edge
-# at which the bench reads that word, set by the dividers, demux and deserialiser.
-WORD_LATENCY = 0.0
 
 
-def log(message):
-    print(f"lane: {message}", flush=True)
-
-
-def fail(message):
-    raise SystemExit(f"lane: {message}")
+log = bench.log
+fail = bench.fail
+run_deck = bench.run_deck
+read_table = bench.read_table
 
 
 # Simulation plumbing
 
-class Corner:
+class Corner(bench.Corner):
     def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.vcc = float(os.environ["SIGNOFF_VCC"])
-        except KeyError as missing:
-            fail(f"{missing} is not set; run this bench through signoff sim or signoff run")
-        pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-        self.models = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice"
-        for path in (self.header, self.netlist, self.models / ".spiceinit"):
-            if not path.is_file():
-                fail(f"{path} is missing")
-        shutil.copy(self.models / ".spiceinit", self.folder / ".spiceinit")
-        os.environ["PDK_ROOT"] = str(pdk_root)
-        os.environ["PDK"] = "ihp-sg13g2"
+        super().__init__()
+        self.vtt = None
 
     def preamble(self, title):
         return [
@@ -78,46 +80,12 @@ class Corner:
             f".include {ROOT / 'channel' / 'driver.sp'}",
             "",
             "* Loosen the current and voltage tolerances to 100 pA and 10 uV, far below the lane's mA and",
-            "* mV signals, because a lone monitor sampler has no operating point at the defaults.",
-            ".option abstol=1e-10 vntol=1e-5",
+            "* mV signals. KLU runs these uic transients about 1.7 times faster than Sparse 1.3, and no deck",
+            "* here asks it for an HBT operating point. A 1 Tohm shunt on every node keeps the matrix regular",
+            "* where the deserialiser's dynamic nodes float, which halves the lane's run time.",
+            ".option klu rshunt=1e12 abstol=1e-10 vntol=1e-5",
             "",
         ]
-
-
-def run_deck(corner, name, lines, minutes=30):
-    """Run one ngspice deck in the corner's folder and return its log."""
-    deck = corner.folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    logfile = corner.folder / f"{name}.log"
-    started = time.monotonic()
-    with open(logfile, "w") as out:
-        try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            fail(f"ngspice timed out on {name} after {minutes} min")
-    text = logfile.read_text(errors="replace")
-    if result.returncode != 0:
-        tail = "\n".join(text.splitlines()[-15:])
-        fail(f"ngspice failed on {name} (exit {result.returncode})\n{tail}")
-    for line in text.splitlines():
-        lower = line.strip().lower()
-        if lower.startswith("error") or "simulation interrupted" in lower or "timestep too small" in lower:
-            fail(f"ngspice reported a failure in {name}: {line.strip()}")
-    log(f"{name} ran in {time.monotonic() - started:.0f} s")
-    return text
-
-
-def read_table(path, columns):
-    """Read a wrdata file of one scale column and the named vectors."""
-    if not path.is_file():
-        fail(f"{path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != len(columns) + 1:
-        fail(f"{path.name} has {data.shape[1]} columns, expected {len(columns) + 1}")
-    if not np.all(np.isfinite(data)):
-        fail(f"{path.name} holds a value that is not finite")
-    return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(columns)}
 
 
 def crossings(t, v, direction):
@@ -129,7 +97,26 @@ def crossings(t, v, direction):
     return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
+def settle_time(t, v, start, stop, tolerance=0.01):
+    """Last time before start at which v lies outside tolerance of its median over start to stop.
+
+    Returns (settle time, largest deviation over start to stop as a fraction).
+    """
+    window = (t >= start) & (t <= stop)
+    if not np.any(window) or not np.any(t < start):
+        fail("the settling window holds no samples")
+    final = float(np.median(v[window]))
+    outside = np.flatnonzero((np.abs(v - final) > tolerance * abs(final)) & (t < start))
+    settled = float(t[outside[-1]]) if outside.size else float(t[0])
+    return settled, float(np.max(np.abs(v[window] - final)) / abs(final))
+
+
 # Stimuli
+
+def ramp(value):
+    """A level that rises from zero with the supplies."""
+    return f"pwl(0 0 {RAMP:.3e} {value:.6g})"
+
 
 def interp_code_levels(code, vdd):
     """Weight and sign levels of one interpolator code."""
@@ -152,64 +139,89 @@ def code_levels(prefix, value, bits, vdd, sign=None):
     return levels
 
 
-def clock_sources(corner):
-    """Quadrature 8 GHz clocks at collector level through 50 ohm, CKQ a quarter period late.
+def supply_lines(corner):
+    return [
+        "* supplies and reference, ramped from zero",
+        f"vvcc vcc 0 {ramp(corner.vcc)}",
+        f"vvdd vdd 0 {ramp(corner.vdd)}",
+        f"iiref vdd iref {ramp(IREF)}",
+    ]
 
-    Each clock starts from its common mode, because a clock parked at a rail while the
-    operating point is found heats one side of every pair and leaves a thermal offset
-    that lasts for nanoseconds.
-    """
-    lines = ["* quadrature clocks through 50 ohm"]
-    high, low = corner.vcc, corner.vcc - 0.3
-    middle = (high + low) / 2
-    for name, delay in (("i", 0.0), ("q", PERIOD / 4)):
-        start = CLOCK_START + delay
-        for side, (up, down) in (("p", (high, low)), ("n", (low, high))):
-            points = [(0.0, middle), (start, middle), (start + EDGE / 2, up), (start + UI - EDGE / 2, up),
-                      (start + UI + EDGE / 2, down), (start + PERIOD - EDGE / 2, down),
-                      (start + PERIOD + EDGE / 2, up)]
-            text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-            lines.append(f"vck{name}{side} src_ck{name}{side} 0 pwl({text}) r={start + EDGE / 2:.6e}")
-            lines.append(f"rck{name}{side} src_ck{name}{side} ck{name}{side} 50")
+
+def clock_pair(name, high, low, delay, period, positive, negative):
+    """Complementary clock sources about a ramped common mode, through 50 ohm."""
+    middle, half = (high + low) / 2, (high - low) / 2
+    width = period / 2 - EDGE
+    return [
+        f"v{name}cm {name}cm 0 {ramp(middle)}",
+        f"v{name}p src_{name}p {name}cm pulse({-half:.4f} {half:.4f} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"{width:.6e} {period:.6e})",
+        f"v{name}n src_{name}n {name}cm pulse({half:.4f} {-half:.4f} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"{width:.6e} {period:.6e})",
+        f"r{name}p src_{name}p {positive} 50",
+        f"r{name}n src_{name}n {negative} 50",
+    ]
+
+
+def clock_sources(corner, period=PERIOD):
+    """Quadrature clocks at collector level through 50 ohm, running from the start, CKQ a quarter period late."""
+    lines = ["* quadrature clocks"]
+    lines += clock_pair("cki", corner.vcc, corner.vcc - CLOCK_SWING, 0.0, period, "ckip", "ckin")
+    lines += clock_pair("ckq", corner.vcc, corner.vcc - CLOCK_SWING, period / 4, period, "ckqp", "ckqn")
     return lines
 
 
-def pwl(bits, first_bit_time, ui, level_one, level_zero, idle=0):
-    """PWL points of NRZ bits whose 50% crossings lie on the UI grid, idle level before the first bit."""
-    level = {1: level_one, 0: level_zero}
-    points = [(0.0, level[idle])]
+def pwl_levels(levels, first_bit_time, ui, idle=0.0):
+    """PWL points of a symbol sequence whose 50% crossings lie on the UI grid, idle level before it."""
+    points = [(0.0, idle)]
     previous = idle
-    for k, bit in enumerate(bits):
+    for k, level in enumerate(levels):
         edge = first_bit_time + k * ui
-        if bit != previous:
-            points.append((edge - EDGE / 2, level[previous]))
-            points.append((edge + EDGE / 2, level[bit]))
-        previous = bit
+        if level != previous:
+            points.append((edge - EDGE / 2, previous))
+            points.append((edge + EDGE / 2, level))
+        previous = level
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def driver_lines(bits, first_bit_time, ui):
-    """The bench driver: +-0.4 V open circuit each side through 50 ohm, AC coupled into the channel."""
+def driver_lines(corner, levels, first_bit_time, ui):
+    """The bench driver at DC about vtt, idle at 0 V differential, +-0.4 V open circuit each side."""
+    text_p = pwl_levels(levels, first_bit_time, ui)
+    text_n = pwl_levels([-level for level in levels], first_bit_time, ui)
     return [
         "* far-end driver and channel",
-        f"vdatap src_p 0 pwl({pwl(bits, first_bit_time, ui, 0.4, -0.4)})",
-        f"vdatan src_n 0 pwl({pwl(bits, first_bit_time, ui, -0.4, 0.4)})",
+        f"vdrvcm drvcm 0 {ramp(corner.vtt)}",
+        f"vdatap src_p drvcm pwl({text_p})",
+        f"vdatan src_n drvcm pwl({text_n})",
         "xdriver src_p src_n txp txn driver",
         "xchannel txp txn padp padn 0 line_card",
     ]
 
 
-def supply_lines(corner):
-    return [
-        "* supplies and reference",
-        f"vvcc vcc 0 {corner.vcc}",
-        f"vvdd vdd 0 {corner.vdd}",
-        "iiref vdd iref 50u",
-    ]
+def bit_levels(bits):
+    return [DATA_SWING if bit else -DATA_SWING for bit in bits]
 
 
 def control_sources(levels):
-    return ["* control lines"] + [f"v_{name} {name} 0 {value}" for name, value in sorted(levels.items())]
+    lines = ["* control lines"]
+    for name, value in sorted(levels.items()):
+        text = value if isinstance(value, str) else ramp(value) if value else "0"
+        lines.append(f"v_{name} {name} 0 {text}")
+    return lines
+
+
+def stepped_code_levels(corner, begin, dwell, edge=40e-12):
+    """Interpolator control lines that step through codes 0 to 63, one code every dwell from begin."""
+    codes = [interp_code_levels(code, corner.vdd) for code in range(64)]
+    levels = {}
+    for name in codes[0]:
+        points = [(0.0, 0.0), (RAMP, codes[0][name])]
+        for code in range(1, 64):
+            if codes[code][name] != codes[code - 1][name]:
+                moment = begin + code * dwell
+                points += [(moment, codes[code - 1][name]), (moment + edge, codes[code][name])]
+        levels[name] = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    return levels
 
 
 def sampler_line(name, clock, output, code_nets, sign, trim_nets, mon):
@@ -218,7 +230,7 @@ def sampler_line(name, clock, output, code_nets, sign, trim_nets, mon):
 
 
 def front_end(corner, levels):
-    """Termination, bias, CTLE, interpolated clock and the five samplers with their muxes."""
+    """Termination, bias, CTLE, interpolated clock, divider and the five samplers with their muxes."""
     zeros = ["0"] * 6
     tap = ["0"] * 7
     lines = supply_lines(corner) + clock_sources(corner) + control_sources(levels)
@@ -242,99 +254,133 @@ def front_end(corner, levels):
     return lines
 
 
-def idle_levels(corner, code=0):
-    levels = interp_code_levels(code, corner.vdd)
-    levels.update({"rate": 0.0, "cal_short": 0.0, "pd": 0.0})
-    return levels
+def transient(stop, saved, files, max_step=MAX_STEP):
+    """Control block of a uic transient that writes the named vectors."""
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"save {' '.join(saved)}",
+        f"tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e} uic",
+    ]
+    for name, vectors in files.items():
+        lines.append(f"wrdata {name} {' '.join(vectors)}")
+    return lines + ["quit 0", ".endc", ".end"]
 
 
 # Block characterisation at the corner
 
-def pulse_response(corner, ui, label):
-    """p(t) at the sampler input for one UI pulse of the driver, t from the pulse's 50% rising edge."""
-    lead, tail = 12, 28
-    bits = [0] * lead + [1] + [0] * tail
-    first = CLOCK_START + 8 * PERIOD
-    stop = first + len(bits) * ui
-    lines = corner.preamble(f"pulse response at {label}")
-    lines += front_end(corner, idle_levels(corner))
-    lines += driver_lines(bits, first, ui)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "optran 1 1 1 1n 1u 0",
-        "set wr_singlescale",
-        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "linearize v(dp) v(dn)",
-        f"wrdata pulse_{label}.txt v(dp)-v(dn)",
-        "quit 0",
-        ".endc",
-        ".end",
-    ]
-    run_deck(corner, f"pulse_{label}", lines)
-    t, data = read_table(corner.folder / f"pulse_{label}.txt", ["v"])
-    v = data["v"]
-    edge = first + lead * ui
-    before = (t > edge - 6 * ui) & (t < edge - ui)
-    if not np.any(before):
-        fail(f"pulse_{label} holds no baseline")
-    baseline = np.median(v[before])
-    keep = t >= edge - 4 * ui
-    return t[keep] - edge, (v[keep] - baseline) / 2
+def termination_level(corner):
+    """vtt of the termination at the corner, where the driver's common mode goes."""
+    lines = corner.preamble("termination level")
+    lines += [f"vvcc vcc 0 {corner.vcc}", "xterm padp padn vtt vcc 0 rx_term",
+              ".control", "set num_threads=1", "op", "print v(vtt)", "quit 0", ".endc", ".end"]
+    text = run_deck(corner, "termination", lines)
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0].lower() == "v(vtt)" and parts[1] == "=":
+            return float(parts[2])
+    fail("the termination deck printed no vtt")
 
 
-def clock_instants(corner, periods_per_code=2):
-    """Absolute crossing times of the even (cka rising) and odd (ckb falling) sampler clocks for every code.
+def tail_fit(times, values, ui):
+    """Fit an exponential to the last TAIL_FIT cursors of a pulse and return a function of time."""
+    positive = values > 0
+    if np.all(positive) or np.all(~positive):
+        sign = 1.0 if np.all(positive) else -1.0
+        slope, intercept = np.polyfit(times, np.log(sign * values), 1)
+        if slope < 0:
+            return lambda t: sign * np.exp(intercept + slope * t)
+    mean = float(np.mean(values))
+    fail(f"the pulse tail does not decay smoothly at the end of its record (mean {mean * 1e3:.3f} mV)")
 
-    The code steps once every two clock periods in one run, and each code is read in its last period.
-    """
-    dwell = periods_per_code * PERIOD
-    begin = CLOCK_START + 4 * PERIOD
-    stop = begin + 64 * dwell + PERIOD
-    ramp = 40e-12
-    levels = idle_levels(corner)
-    codes = [idle_levels(corner, code) for code in range(64)]
-    for name in [n for n in levels if n.startswith("pi_")]:
-        points = [(0.0, codes[0][name])]
-        for code in range(1, 64):
-            if codes[code][name] != codes[code - 1][name]:
-                moment = begin + code * dwell
-                points += [(moment, codes[code - 1][name]), (moment + ramp, codes[code][name])]
-        levels[name] = "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
-    lines = corner.preamble("sampler clock instant for every interpolator code")
-    lines += front_end(corner, levels)
-    lines = [line for line in lines if not line.startswith(("xctle", "xterm"))]
-    lines += [
-        "* quiet data at the sampler inputs",
-        f"vdp dp 0 {corner.vcc - 0.15}",
-        f"vdn dn 0 {corner.vcc - 0.25}",
-        ".control",
-        "set num_threads=1",
-        "optran 1 1 1 1n 1u 0",
-        "set wr_singlescale",
-        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "linearize v(cka) v(ckab) v(ckb) v(ckbb)",
-        "wrdata clock_instants.txt v(cka)-v(ckab) v(ckb)-v(ckbb)",
-        "quit 0",
-        ".endc",
-        ".end",
-    ]
-    run_deck(corner, "clock_instants", lines)
 
-    t, data = read_table(corner.folder / "clock_instants.txt", ["even", "odd"])
+def front_end_stage(corner):
+    """One deck: the bias start-up, a positive and a negative one-UI pulse, and the clock instant of every code."""
+    begin = SETTLE
+    dwell = 2 * PERIOD
+    code_stop = begin + 64 * dwell + PERIOD
+    first_pulse = begin + 2 * PERIOD + UI / 2
+    second_pulse = first_pulse + PULSE_SPAN * UI
+    pulse_stop = second_pulse + (PULSE_SPAN - PULSE_LEAD) * UI
+    stop = max(code_stop, pulse_stop)
+
+    # the two pulses about the idle level
+    count = int(round((second_pulse - first_pulse) / UI)) + 1
+    levels = [0.0] * (count + 1)
+    levels[0], levels[count - 1] = DATA_SWING, -DATA_SWING
+
+    controls = stepped_code_levels(corner, begin, dwell)
+    controls.update({"rate": 0.0, "cal_short": 0.0, "pd": 0.0})
+    lines = corner.preamble("front end: bias start-up, pulse responses and clock instants")
+    lines += front_end(corner, controls)
+    lines += driver_lines(corner, levels, first_pulse, UI)
+    saved = ["v(dp)", "v(dn)", "v(cka)", "v(ckab)", "v(ckb)", "v(ckbb)", "v(vbn)", "v(padp)", "v(padn)"]
+    lines += transient(stop, saved, {"front_end.txt": ["v(dp)-v(dn)", "v(cka)-v(ckab)", "v(ckb)-v(ckbb)",
+                                                       "v(vbn)", "v(padp)-v(padn)", "v(dp)+v(dn)"]})
+    run_deck(corner, "front_end", lines, minutes=40)
+    t, data = read_table(corner.folder / "front_end.txt", ["v", "even", "odd", "vbn", "pads", "sum"])
+
+    figures = {}
+    settled, ripple = settle_time(t, data["vbn"], begin, stop)
+    figures["front_end_bias_settle_ns"] = 1e9 * settled
+    figures["front_end_vbn_ripple_pct"] = 100 * ripple
+    if settled >= begin:
+        fail(f"vbn was not within 1% when the measurements began at {begin * 1e9:.2f} ns")
+
+    # pulse response as half the difference of the two pulses
+    grid = np.arange(-PULSE_LEAD * UI, (PULSE_SPAN - PULSE_LEAD) * UI, STEP)
+    plus = np.interp(first_pulse + grid, t, data["v"])
+    minus = np.interp(second_pulse + grid, t, data["v"])
+    before = (t > first_pulse - 6 * UI) & (t < first_pulse - UI)
+    baseline = float(np.median(data["v"][before]))
+    p = (plus - minus) / 2
+
+    # fit the tail beyond the record and remove the first pulse's tail from the second window
+    peak_time = grid[int(np.argmax(p))]
+    record_end = grid[-1]
+    cursor_times = peak_time + UI * np.arange(1, int((record_end - peak_time) / UI) + 1)
+    cursor_values = np.interp(cursor_times, grid, p)
+    fit_times, fit_values = cursor_times[-TAIL_FIT:], cursor_values[-TAIL_FIT:]
+    last_cursor = abs(float(cursor_values[-1]))
+    tail = None
+    if last_cursor > TAIL_LIMIT:
+        tail = tail_fit(fit_times, fit_values, UI)
+        p = p + tail(grid + PULSE_SPAN * UI) / 2
+        extension = np.arange(record_end + STEP, record_end + TAIL_EXTEND * UI, STEP)
+        grid = np.concatenate([grid, extension])
+        p = np.concatenate([p, tail(extension)])
+        beyond = cursor_times[-1] + UI * np.arange(1, TAIL_EXTEND + 1)
+        figures["pulse_tail_beyond_mv"] = 1e3 * float(np.sum(tail(beyond)))
+    else:
+        figures["pulse_tail_beyond_mv"] = 0.0
+    figures["pulse_last_cursor_mv"] = 1e3 * last_cursor
+    figures["pulse_record_ui"] = float((record_end - peak_time) / UI)
+
+    asymmetry = (plus - baseline) + (minus - baseline)
+    figures["pulse_peak_mv"] = 1e3 * float(p.max())
+    figures["pulse_asymmetry_pct"] = 100 * float(np.max(np.abs(asymmetry))) / float(p.max())
+    common = data["sum"] / 2
+    figures["ctle_cm_v"] = float(np.median(common[before]))
+
+    # clock instants of every code
     rising = crossings(t, data["even"], +1)
     falling = crossings(t, data["odd"], -1)
     even, odd = np.empty(64), np.empty(64)
+    # The code's shifters are still moving the phase by about half a step in the second period,
+    # so each code is read at its last crossing before the next code starts.
     for code in range(64):
-        window_start = begin + code * dwell + ramp + (periods_per_code - 1) * PERIOD
-        window_stop = window_start + PERIOD
+        window_start = begin + code * dwell + PERIOD
+        window_stop = begin + (code + 1) * dwell + 20e-12
         inside_even = rising[(rising >= window_start) & (rising < window_stop)]
         inside_odd = falling[(falling >= window_start) & (falling < window_stop)]
-        if inside_even.size != 1 or inside_odd.size != 1:
-            fail(f"the sampler clock does not run cleanly at interpolator code {code}")
-        even[code] = inside_even[0] % PERIOD
-        odd[code] = inside_odd[0] % PERIOD
-    return even, odd
+        if not inside_even.size or not inside_odd.size:
+            fail(f"the sampler clock stops at interpolator code {code}")
+        if np.any(np.diff(inside_even) < PERIOD / 2) or np.any(np.diff(inside_odd) < PERIOD / 2):
+            fail(f"the sampler clock glitches at interpolator code {code}")
+        even[code] = inside_even[-1] % PERIOD
+        odd[code] = inside_odd[-1] % PERIOD
+    return figures, grid, p, even, odd, first_pulse
 
 
 def unwrap_codes(instants):
@@ -344,137 +390,153 @@ def unwrap_codes(instants):
     return instants[0] + np.concatenate([[0.0], np.cumsum(steps)])
 
 
-def threshold_step(corner):
-    """Input-referred threshold of a data sampler at tap codes 0 and 64, from its tracking master."""
-    levels = {"ckp": corner.vcc - 1.2, "ckn": corner.vcc - 0.9, "pd": 0.0}
-    thresholds = {}
-    for code in (0, 64):
-        tap = code_levels("th", code, 7, corner.vdd)
-        lines = corner.preamble(f"sampler threshold at tap code {code}")
-        lines += supply_lines(corner) + control_sources({**levels, **tap})
-        lines += [
-            "* one data sampler with its master tracking",
-            "xbias iref pd vbn vcc vdd 0 bias",
-            f"vcm cm 0 {corner.vcc - 0.2}",
-            "vdp dp 0 0",
-            "bdn dn 0 v = 2 * v(cm) - v(dp)",
-            sampler_line("s", "ckp ckn", "q", [f"th{i}" for i in range(7)], "0", ["0"] * 6, 0),
-            ".control",
-            "set num_threads=1",
-        "optran 1 1 1 1n 1u 0",
-        "set wr_singlescale",
-            f"dc vdp {corner.vcc - 0.6} {corner.vcc + 0.2} 0.5m",
-            "let vin = v(dp) - v(dn)",
-            "let vout = v(xs.mp) - v(xs.mn)",
-            f"wrdata threshold_{code}.txt vin vout",
-            "quit 0",
-            ".endc",
-            ".end",
-        ]
-        run_deck(corner, f"threshold_{code}", lines)
-        _, data = read_table(corner.folder / f"threshold_{code}.txt", ["vin", "vout"])
-        vin, vout = data["vin"], data["vout"]
-        rising = crossings(vin, vout, +1)
-        if rising.size != 1:
-            fail(f"the sampler's master does not cross once at tap code {code}")
-        thresholds[code] = float(rising[0])
-    step = (thresholds[64] - thresholds[0]) / 64
-    if not step > 0:
-        fail(f"the tap DAC step is not positive ({step:.4g} V)")
-    return thresholds[0], step
+def sampler_stage(corner):
+    """One sampler on its own: decision instant against its clock, and its threshold at tap codes 0 and 64.
 
+    The data toggles at a vernier of offsets from the clock edge, then ramps slowly
+    through the threshold at code 0 and again at code 64, one clock per step.
+    """
+    begin = SETTLE
+    vernier = list(range(-20, 21))
+    high, low = corner.vcc - 0.9, corner.vcc - 0.9 - CLOCK_SWING
+    delay = PERIOD / 4
 
-def sampler_aperture(corner, even_instant):
-    """Decision instant of a data sampler against its clock crossing, from a vernier of data edges."""
-    cycles = range(10, 71)
-    offsets = {n: (n - 40) * 1e-12 for n in cycles}
-    toggles = [even_instant + n * PERIOD + offsets[n] for n in cycles]
-    high, low = corner.vcc - 0.05, corner.vcc - 0.35
-    points = [(0.0, low)]
-    level = 0
+    # vernier of data edges, +-150 mV
+    edge_of = {k: begin + delay + EDGE / 2 + (k + 2) * PERIOD for k in range(len(vernier))}
+    toggles = [edge_of[k] + offset * 1e-12 for k, offset in enumerate(vernier)]
+    points = [(0.0, -0.15)]
+    level = -0.15
     for moment in toggles:
-        points.append((moment - EDGE / 2, high if level else low))
-        level ^= 1
-        points.append((moment + EDGE / 2, high if level else low))
-    text_p = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    text_n = " ".join(f"{t:.6e} {2 * corner.vcc - 0.4 - v:.4f}" for t, v in points)
-    stop = toggles[-1] + 2 * PERIOD
-    lines = corner.preamble("sampler aperture")
-    lines += [line for line in front_end(corner, idle_levels(corner)) if not line.startswith(("xctle", "xterm"))]
+        points += [(moment - EDGE / 2, level), (moment + EDGE / 2, -level)]
+        level = -level
+
+    # two slow ramps through the threshold
+    ramp_cycles = 80
+    ramps = {0: (-0.040, 0.040), 64: (0.080, 0.200)}
+    ramp_start = {}
+    moment = toggles[-1] + 4 * PERIOD
+    for code, (low_v, high_v) in ramps.items():
+        ramp_start[code] = moment
+        points += [(moment, level), (moment + PERIOD, low_v), (moment + 2 * PERIOD, low_v),
+                   (moment + (2 + ramp_cycles) * PERIOD, high_v)]
+        level = high_v
+        moment += (6 + ramp_cycles) * PERIOD
+    stop = moment
+    switch = ramp_start[64] - 3.5 * PERIOD
+    text = " ".join(f"{t:.6e} {v / 2:.5f}" for t, v in points)
+
+    cm = corner.vcc - 0.2
+    tap = code_levels("th", 0, 7, corner.vdd)
+    tap["th6"] = f"pwl(0 0 {switch:.6e} 0 {switch + 40e-12:.6e} {corner.vdd})"
+    lines = corner.preamble("sampler decision instant and threshold")
+    lines += supply_lines(corner) + control_sources({**tap, "pd": 0.0})
+    lines += ["* sampler clock at follower level"]
+    lines += clock_pair("ck", high, low, delay, PERIOD, "ckp", "ckn")
     lines += [
-        "* data edges straight into the samplers through 50 ohm",
-        f"vsp srcp 0 pwl({text_p})",
-        f"vsn srcn 0 pwl({text_n})",
-        "rsp srcp dp 50",
-        "rsn srcn dn 50",
-        ".control",
-        "set num_threads=1",
-        "optran 1 1 1 1n 1u 0",
-        "set wr_singlescale",
-        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "linearize v(dp) v(dn) v(cka) v(ckab) v(ep) v(epb)",
-        "wrdata aperture.txt v(dp)-v(dn) v(cka)-v(ckab) v(ep)-v(epb)",
-        "quit 0",
-        ".endc",
-        ".end",
+        "* data at collector level through 50 ohm, each side half the differential level",
+        f"vdcm dcm 0 {ramp(cm)}",
+        f"vdp srcp dcm pwl({text})",
+        "edn srcn dcm srcp dcm -1",
+        "rdp srcp dp 50",
+        "rdn srcn dn 50",
+        "xbias iref pd vbn vcc vdd 0 bias",
+        sampler_line("s", "ckp ckn", "q", [f"th{i}" for i in range(7)], "0", ["0"] * 6, 0),
+        "* one select mux as the load, its select held at mux output levels",
+        f"vselp selp 0 {ramp(corner.vcc)}",
+        f"vseln seln 0 {ramp(corner.vcc - CLOCK_SWING)}",
+        "xmux q qb q qb selp seln sel_out sel_outb 0 0 vbn vcc vdd 0 sel_mux",
     ]
-    run_deck(corner, "aperture", lines)
-    t, data = read_table(corner.folder / "aperture.txt", ["data", "clock", "q"])
+    lines += transient(stop, ["v(dp)", "v(dn)", "v(ckp)", "v(ckn)", "v(q)", "v(qb)", "v(vbn)"],
+                       {"sampler.txt": ["v(dp)-v(dn)", "v(ckp)-v(ckn)", "v(q)-v(qb)", "v(vbn)"]},
+                       max_step=LANE_MAX_STEP)
+    run_deck(corner, "sampler", lines)
+    t, data = read_table(corner.folder / "sampler.txt", ["data", "clock", "q", "vbn"])
+    if settle_time(t, data["vbn"], begin, stop)[0] >= begin:
+        fail("vbn was not within 1% when the sampler measurements began")
+
+    # decision instant from the vernier
     clock_edges = crossings(t, data["clock"], +1)
     data_edges = np.sort(np.concatenate([crossings(t, data["data"], +1), crossings(t, data["data"], -1)]))
     captured = []
-    for n, moment in zip(cycles, toggles):
-        edge = clock_edges[np.argmin(np.abs(clock_edges - (even_instant + n * PERIOD)))]
+    for k, moment in enumerate(toggles):
+        edge = clock_edges[np.argmin(np.abs(clock_edges - edge_of[k]))]
         data_edge = data_edges[np.argmin(np.abs(data_edges - moment))]
-        new_value = (cycles.index(n) + 1) % 2
+        new_value = 1 if k % 2 == 0 else 0
         decision = int(np.interp(edge + 0.6 * PERIOD, t, data["q"]) > 0)
         captured.append((data_edge - edge, decision == new_value))
     early = [lead for lead, new in captured if new]
     late = [lead for lead, new in captured if not new]
     if not early or not late:
         fail("the aperture vernier did not find the decision instant")
-    flip = 0.5 * (max(early) + min(late))
     if max(early) > min(late):
         log(f"aperture vernier is not clean: new data captured up to {max(early) * 1e12:.1f} ps, "
             f"old data from {min(late) * 1e12:.1f} ps")
-    return flip
+    aperture = 0.5 * (max(early) + min(late))
+
+    # threshold midway between the first one and the last zero on each ramp
+    # Near the threshold the decision also leans on the one before, so the turn is a band, not a step.
+    thresholds, bands = {}, {}
+    for code, start in ramp_start.items():
+        edges = clock_edges[(clock_edges > start + 6 * PERIOD) & (clock_edges < start + (2 + ramp_cycles) * PERIOD)]
+        inputs = np.interp(edges + aperture, t, data["data"])
+        decisions = np.interp(edges + 0.6 * PERIOD, t, data["q"]) > 0
+        if decisions[0] or not decisions[-1]:
+            fail(f"the sampler's decisions do not cross from 0 to 1 on the ramp at tap code {code}")
+        first_one = inputs[np.argmax(decisions)]
+        last_zero = inputs[len(decisions) - 1 - np.argmax(~decisions[::-1])]
+        thresholds[code] = 0.5 * (first_one + last_zero)
+        bands[code] = abs(last_zero - first_one)
+    step = (thresholds[64] - thresholds[0]) / 64
+    if not step > 0:
+        fail(f"the tap DAC step is not positive ({step:.4g} V)")
+    return aperture, thresholds[0], step, max(bands.values())
 
 
 # Model
 
 def model_stage(corner):
-    t16, p16 = pulse_response(corner, UI, "16g")
-    t8, p8 = pulse_response(corner, 2 * UI, "8g")
-    even, odd = clock_instants(corner)
-    aperture = sampler_aperture(corner, even[0])
-    threshold0, tap_step = threshold_step(corner)
+    corner.vtt = termination_level(corner)
+    figures, t16, p16, even, odd, first_pulse = front_end_stage(corner)
+    aperture, threshold0, tap_step, band = sampler_stage(corner)
+
+    # 8 Gb/s pulse from two 16 Gb/s pulses one UI apart, by linearity
+    t8 = t16
+    p8 = p16 + np.interp(t16 - UI, t16, p16, left=0.0)
 
     # code to instant on the pulse's time axis
-    instants = unwrap_codes(even) + aperture - FIRST_BIT
+    # The pulse's time axis starts at its driver edge, which lies on the lane deck's bit grid modulo a clock period.
+    if abs((first_pulse - FIRST_BIT + PERIOD / 2) % PERIOD - PERIOD / 2) > 1e-15:
+        fail("the pulse deck's bit grid is not the lane deck's")
+    instants = unwrap_codes(even) + aperture - first_pulse
     peak = t16[int(np.argmax(p16))]
     instants += PERIOD * np.ceil((peak - PERIOD - instants[0]) / PERIOD)
     code, _, criterion, table, t_sample = model.train(p16, t16, instants, UI, seed=SEED)
     r = model.conditional_cursors(p16, t16, t_sample, UI, seed=SEED)
     tap_code = int(np.clip(round(r[1] / tap_step), 0, 127))
     h = tap_code * tap_step
-    opening_16g = model.opening_ui(p16, t16, model.phase_grid(t_sample, UI), UI, h, seed=SEED)
+    opening_16g = model.opening_ui(p16, t16, model.phase_grid(t_sample, UI), UI, h)
 
     # 8 Gb/s: best phase by E over a fine grid, as the 4 GHz search would find it
     ui8 = 2 * UI
     peak8 = t8[int(np.argmax(p8))]
     grid8 = peak8 + np.arange(-ui8, ui8 / 2, 1e-12)
-    scores = [model.eye_criterion(model.conditional_cursors(p8, t8, s, ui8, seed=SEED)) for s in grid8]
+    scores = [model.eye_criterion(model.cursors(p8, t8, s, ui8)) for s in grid8]
     t8_sample = grid8[int(np.argmax(scores))]
     r8 = model.conditional_cursors(p8, t8, t8_sample, ui8, seed=SEED)
     h8 = int(np.clip(round(r8[1] / tap_step), 0, 127)) * tap_step
-    opening_8g = model.opening_ui(p8, t8, model.phase_grid(t8_sample, ui8), ui8, h8, seed=SEED)
+    opening_8g = model.opening_ui(p8, t8, model.phase_grid(t8_sample, ui8), ui8, h8)
 
-    figures = {
-        "pulse_peak_mv": 1e3 * float(p16.max()),
+    # keep what the plots need beside the run's own logs
+    np.savez(corner.folder / "model.npz", t16=t16, p16=p16, t8=t8, p8=p8, instants=instants, table=table,
+             t_sample=t_sample, h=h, t8_sample=t8_sample, h8=h8, ui=UI)
+
+    figures.update({
+        "vtt_v": corner.vtt,
         "pulse_peak_ps": 1e12 * peak,
         "aperture_ps": 1e12 * aperture,
         "sampler_offset_mv": 1e3 * threshold0,
         "tap_step_mv": 1e3 * tap_step,
+        "threshold_band_mv": 1e3 * band,
         "trained_code": code,
         "trained_tap_code": tap_code,
         "trained_e_mv": 1e3 * criterion,
@@ -483,52 +545,20 @@ def model_stage(corner):
         "opening_16g_ui": opening_16g,
         "opening_8g_ui": opening_8g,
         "e_8g_mv": 1e3 * float(max(scores)),
-    }
+        "eye_cursors": int(model.cursor_indices(t16, t_sample, UI).size - 1),
+    })
     return figures, {"p": p16, "t": t16, "code": code, "tap_code": tap_code, "h": h,
                      "t_sample": t_sample, "aperture": aperture, "table": table}
 
 
 # Transistor lane
 
-FAST_NETS = ["xlane.dp", "xlane.dn", "xlane.cka", "xlane.ckab", "xlane.ckb", "xlane.ckbb",
-             "xlane.ye", "xlane.yeb", "xlane.yo", "xlane.yob",
-             "xlane.d4qf", "xlane.d4qfb", "xlane.d4if", "xlane.d4ifb"]
+FAST_NETS = ["padp", "padn", "xlane.dp", "xlane.dn", "xlane.cka", "xlane.ckab", "xlane.ckb", "xlane.ckbb",
+             "xlane.vbn", "xlane.d4qf", "xlane.d4qfb", "xlane.d4if", "xlane.d4ifb",
+             "xlane.xdemux_even.d2p", "xlane.xdemux_even.d2n", "xlane.xdemux_odd.d2p", "xlane.xdemux_odd.d2n"]
+FAST_NAMES = ["padp", "padn", "dp", "dn", "cka", "ckab", "ckb", "ckbb", "vbn", "d4qf", "d4qfb", "d4if", "d4ifb",
+              "even_d2p", "even_d2n", "odd_d2p", "odd_d2n"]
 OUTPUTS = [f"rx_data{i}" for i in range(64)] + [f"rx_mon{i}" for i in range(8)] + ["rx_clk"]
-
-
-def lane_subset(corner, keep, name):
-    """A copy of the lane subcircuit holding only the named instances, in the run folder."""
-    out, skip = [], False
-    for line in (ROOT / "ip" / "lane.sp").read_text().splitlines():
-        if line.startswith("+"):
-            if not skip:
-                out.append(line)
-            continue
-        skip = (line.startswith("x") and line.split()[0] not in keep) or line.startswith("cw_")
-        if not skip:
-            out.append(line)
-    path = corner.folder / f"{name}.sp"
-    path.write_text("\n".join(out) + "\n")
-    return path
-
-
-def front_end_state(corner, lines):
-    """Operating point of termination, bias and CTLE with the channel, as .nodeset lines for the whole lane."""
-    subset = lane_subset(corner, {"xterm", "xbias", "xctle"}, "lane_front_end")
-    deck = [line.replace(str(ROOT / "ip" / "lane.sp"), str(subset)) for line in lines]
-    deck += [".control", "set num_threads=1", "op", "print all", "quit 0", ".endc", ".end"]
-    text = run_deck(corner, "front_end_state", deck)
-    kept = []
-    for line in text.splitlines():
-        parts = line.split()
-        if len(parts) != 3 or parts[1] != "=" or "#" in parts[0]:
-            continue
-        node = parts[0].lower()
-        if node.startswith(("xlane.", "xchannel.", "xdriver.", "txp", "txn", "padp", "padn")):
-            kept.append(f".nodeset v({node})={float(parts[2]):.6g}")
-    if not any(line.startswith(".nodeset v(xlane.vbn)=") for line in kept):
-        fail("the front end's operating point holds no vbn")
-    return kept
 
 
 def lane_instance():
@@ -567,40 +597,29 @@ def lane_deck(corner, bits, code, tap_code):
     stop = FIRST_BIT + len(bits) * UI
     lines = corner.preamble("transistor lane, PRBS7 at 16 Gb/s")
     lines += supply_lines(corner) + clock_sources(corner)
-    lines += driver_lines(bits, FIRST_BIT, UI)
+    lines += driver_lines(corner, bit_levels(bits), FIRST_BIT, UI)
     lines += control_sources(lane_levels(corner, code, tap_code))
-    ramp = 25e-12
+    edge = 25e-12
     lines += [
-        "* divider reset, released a fixed number of clocks before the first bit",
-        f"v_div_rst div_rst 0 pwl(0 {corner.vdd} {RESET_RELEASE - ramp:.6e} {corner.vdd} {RESET_RELEASE + ramp:.6e} 0)",
+        "* divider reset, held from power-up and released a fixed number of clocks before the first bit",
+        f"v_div_rst div_rst 0 pwl(0 0 {RAMP:.3e} {corner.vdd} {RESET_RELEASE - edge:.6e} {corner.vdd} "
+        f"{RESET_RELEASE + edge:.6e} 0)",
         "* free-running reference clock",
         f"v_refclk refclk 0 pulse(0 {corner.vdd} 1n 100p 100p 3.9n 8n)",
         "* the lane",
     ]
     lines += lane_instance()
-    lines += front_end_state(corner, lines)
-    saved = " ".join(FAST_NETS + OUTPUTS)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "optran 1 1 1 1n 1u 0",
-        "set wr_singlescale",
-        f"save {saved} vvcc#branch vvdd#branch",
-        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "linearize",
-        "wrdata lane_fast.txt " + " ".join(f"v({net})" for net in FAST_NETS) + " vvcc#branch vvdd#branch",
-        "wrdata lane_out.txt " + " ".join(f"v({net})" for net in OUTPUTS),
-        "quit 0",
-        ".endc",
-        ".end",
-    ]
+    fast = [f"v({net})" for net in FAST_NETS]
+    lines += transient(stop, fast + [f"v({net})" for net in OUTPUTS] + ["vvcc#branch", "vvdd#branch"],
+                       {"lane_fast.txt": fast + ["vvcc#branch", "vvdd#branch"],
+                        "lane_out.txt": [f"v({net})" for net in OUTPUTS]}, max_step=LANE_MAX_STEP)
     return lines, stop
 
 
-def capture_margins(t, clock, output):
-    """Least time from a mux output crossing to the next capture edge, and from a capture edge to the next crossing."""
+def capture_margins(t, clock, data):
+    """Least time from a data crossing to the next capture edge, and from a capture edge to the next crossing."""
     edges = np.sort(np.concatenate([crossings(t, clock, +1), crossings(t, clock, -1)]))
-    changes = np.sort(np.concatenate([crossings(t, output, +1), crossings(t, output, -1)]))
+    changes = np.sort(np.concatenate([crossings(t, data, +1), crossings(t, data, -1)]))
     early, late = [], []
     for edge in edges:
         before = changes[changes <= edge]
@@ -609,23 +628,8 @@ def capture_margins(t, clock, output):
             early.append(edge - before[-1])
             late.append(after[0] - edge)
     if not early:
-        fail("no demux capture edge lies between two mux output changes")
+        fail("no demux capture edge lies between two data crossings")
     return min(early), min(late)
-
-
-def first_bit_index(trained, word_edge):
-    """Sent bit at offset 0 of the word read at word_edge, from the design's fixed latency."""
-    return int(round((word_edge - WORD_LATENCY - FIRST_BIT - trained["t_sample"] - UI) / UI))
-
-
-def best_alignment(bits, words, positions):
-    """Alignment with the fewest errors, printed only as a diagnostic of the latency."""
-    best = None
-    for first in range(0, len(bits) - WORD_BITS * len(words)):
-        errors, _ = measure.compare_words(bits, words, first, positions=positions)
-        if best is None or errors < best[1]:
-            best = (first, errors)
-    return best
 
 
 def lane_stage(corner, trained):
@@ -633,9 +637,8 @@ def lane_stage(corner, trained):
     code, tap_code, h = trained["code"], trained["tap_code"], trained["h"]
     lines, stop = lane_deck(corner, bits, code, tap_code)
     log(f"lane deck: {LANE_BITS} bits, code {code}, tap code {tap_code}, {stop * 1e9:.1f} ns")
-    run_deck(corner, "lane", lines, minutes=35)
-    fast_names = [net.split(".")[1] for net in FAST_NETS] + ["icc", "idd"]
-    t, fast = read_table(corner.folder / "lane_fast.txt", fast_names)
+    run_deck(corner, "lane", lines, minutes=75)
+    t, fast = read_table(corner.folder / "lane_fast.txt", FAST_NAMES + ["icc", "idd"])
     t_out, out = read_table(corner.folder / "lane_out.txt", OUTPUTS)
     figures = {"bits_simulated": LANE_BITS}
 
@@ -643,26 +646,60 @@ def lane_stage(corner, trained):
     threshold = corner.vdd / 2
     word_edges = crossings(t_out, out["rx_clk"] - threshold, -1)
     word_edges = word_edges[word_edges > RESET_RELEASE]
-    words = [[int(np.interp(edge, t_out, out[f"rx_data{n}"]) > threshold) for n in range(64)]
-             for edge in word_edges]
     if not word_edges.size:
         fail("rx_clk never ran after the divider reset")
+    words = [[int(np.interp(edge, t_out, out[f"rx_data{n}"]) > threshold) for n in range(64)]
+             for edge in word_edges]
+
+    # align at every PRBS7 offset, using words whose bits were all sent after the settling bits
     positions = measure.word_bit_positions(**WORD_MAPPING)
-    firsts = [first_bit_index(trained, edge) for edge in word_edges]
-    usable = [w for w, first in enumerate(firsts) if first >= SETTLE_BITS and first + WORD_BITS <= len(bits)]
-    if not usable:
-        fail("no whole word of settled bits was captured")
+    earliest = FIRST_BIT + (SETTLE_BITS + MIN_LATENCY_BITS) * UI
+    usable = [w for w, edge in enumerate(word_edges) if edge >= earliest]
+    if len(usable) < 2:
+        fail(f"only {len(usable)} whole words of settled bits were captured")
     for w in usable[1:]:
-        if firsts[w] != firsts[usable[0]] + WORD_BITS * (w - usable[0]):
-            fail(f"word {w} does not follow word {usable[0]} by {WORD_BITS} bits")
-    chosen = [words[w] for w in usable]
-    errors, compared = measure.compare_words(bits, chosen, firsts[usable[0]], positions=positions)
+        if abs(word_edges[w] - word_edges[w - 1] - WORD_PERIOD) > PERIOD:
+            fail(f"word clock period before word {w} is {(word_edges[w] - word_edges[w - 1]) * 1e9:.3f} ns")
+    # Bit k of the run is bit k + 127 of a PRBS7 stream that starts one period earlier, so
+    # every offset can be tried even where it would reach back before the first bit.
+    extended = prbs.prbs7(LANE_BITS + prbs.PERIOD, seed=SEED)
+    newest = int((word_edges[usable[0]] - FIRST_BIT) / UI) - MIN_LATENCY_BITS + prbs.PERIOD
+    candidates = range(newest - prbs.PERIOD + 1, newest + 1)
+    while True:
+        chosen = [words[w] for w in usable]
+        try:
+            first, errors, second, compared = measure.align_words(extended, chosen, candidates,
+                                                                  positions=positions)
+        except ValueError as tie:
+            log(f"word {usable[0]} gives no unique alignment ({tie})")
+            first = -prbs.PERIOD
+        first -= prbs.PERIOD
+        if first >= SETTLE_BITS:
+            break
+
+        # drop a word that holds settling bits and align again
+        usable = usable[1:]
+        candidates = range(candidates.start + WORD_BITS, candidates.stop + WORD_BITS)
+        if len(usable) < 2:
+            fail("fewer than two whole words of settled bits were captured")
     figures["bit_errors"] = errors
     figures["bits_compared"] = compared
-    figures["first_word_bit"] = firsts[usable[0]]
-    search = best_alignment(bits, chosen, positions)
-    figures["diagnostic_best_first_bit"] = search[0]
-    figures["diagnostic_best_errors"] = search[1]
+    figures["second_best_errors"] = second
+    figures["latency_ui"] = (word_edges[usable[0]] - FIRST_BIT) / UI - first
+    compare_start = FIRST_BIT + first * UI
+    compare_stop = compare_start + compared * UI
+    settled, ripple = settle_time(t, fast["vbn"], compare_start, compare_stop)
+    figures["bias_settle_ns"] = 1e9 * settled
+    figures["compare_start_ns"] = 1e9 * compare_start
+    figures["vbn_ripple_pct"] = 100 * ripple
+
+    # settling of the front end over the compared bits
+    common = (fast["dp"] + fast["dn"]) / 2
+    first_span = (t >= compare_start) & (t < compare_start + WORD_BITS * UI)
+    last_span = (t >= compare_stop - WORD_BITS * UI) & (t < compare_stop)
+    figures["ctle_cm_drift_mv"] = 1e3 * float(np.mean(common[last_span]) - np.mean(common[first_span]))
+    pads = np.interp(np.arange(compare_start, compare_start + prbs.PERIOD * UI, STEP), t, fast["padp"] - fast["padn"])
+    figures["pads_mean_mv"] = 1e3 * float(np.mean(pads))
 
     # eye at the sampler input, at the transistors' own sampling instants
     aperture = trained["aperture"]
@@ -671,9 +708,9 @@ def lane_stage(corner, trained):
     odd_edges = crossings(t, fast["ckb"] - fast["ckbb"], -1) + aperture
     instants = np.sort(np.concatenate([even_edges, odd_edges]))
     index = np.rint((instants - FIRST_BIT - trained["t_sample"]) / UI).astype(int)
-    keep = (index >= SETTLE_BITS) & (index < len(bits) - 1)
+    keep = (index >= SETTLE_BITS) & (index < len(bits) - 1) & (instants < stop - UI)
     instants, index = instants[keep], index[keep]
-    if index.size < 100:
+    if index.size < 127:
         fail(f"only {index.size} settled sampling instants in the lane run")
     bits_array = np.asarray(bits)
     sample_bits, previous = bits_array[index], bits_array[index - 1]
@@ -692,18 +729,22 @@ def lane_stage(corner, trained):
     figures["model_height_error_pct"] = 100 * abs(model_height - height) / abs(height) if height else 1e3
     figures["model_width_error_pct"] = 100 * abs(model_width - width) / width if width > 0 else 1e3
 
-    # capture windows of the first demux stages
-    settled = t > FIRST_BIT + SETTLE_BITS * UI
-    for stream, clock, output in (("even", "d4qf", "ye"), ("odd", "d4if", "yo")):
+    # capture windows at the data inputs of the first demux latches
+    settled = t > compare_start
+    for stream, clock in (("even", "d4qf"), ("odd", "d4if")):
         early, late = capture_margins(t[settled], fast[clock][settled] - fast[clock + "b"][settled],
-                                      fast[output][settled] - fast[output + "b"][settled])
+                                      fast[stream + "_d2p"][settled] - fast[stream + "_d2n"][settled])
         figures[f"{stream}_margin_early_ps"] = 1e12 * early
         figures[f"{stream}_margin_late_ps"] = 1e12 * late
 
-    # energy over whole word periods at the end of the run
-    window = t > stop - 8e-9
-    icc = -float(np.mean(fast["icc"][window]))
-    idd = -float(np.mean(fast["idd"][window]))
+    # energy over the last two whole word periods
+    last = word_edges[-1]
+    window = (t >= last - 2 * WORD_PERIOD) & (t < last)
+    if not np.any(window):
+        fail("no supply samples over the last two word periods")
+    span = t[window]
+    icc = -float(np.trapezoid(fast["icc"][window], span) / (span[-1] - span[0]))
+    idd = -float(np.trapezoid(fast["idd"][window], span) / (span[-1] - span[0]))
     figures["icc_ma"] = 1e3 * icc
     figures["idd_ma"] = 1e3 * idd
     figures["energy_pj_bit"] = measure.energy_pj_per_bit({"vcc": icc, "vdd": idd},
@@ -717,6 +758,14 @@ def main():
     args = parser.parse_args()
     corner = Corner()
     log(f"corner {corner.name}: vcc {corner.vcc} V, vdd {corner.vdd} V")
+
+    # The whole lane costs about 35 CPU-minutes a corner, so CI runs it at tt alone and
+    # make lane-corners runs the other three. A corner left out ends here without figures.
+    corners = os.environ.get("LANE_CORNERS", "tt").split(",")
+    if args.stop_after != "model" and corners != ["all"] and corner.name not in corners:
+        fail(f"the transistor lane is not run at {corner.name} here (LANE_CORNERS={','.join(corners)}); "
+             "make lane-corners runs it")
+    log("codes come from the model's phase search on this corner's pulse and clock instants")
     figures, trained = model_stage(corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

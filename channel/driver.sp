@@ -1,14 +1,12 @@
 * far-end driver
 
-* Drive inp and inn with complementary sources of +-0.4 V about any common mode.
+* Drive inp and inn with complementary sources of +-0.4 V about the receiver's vtt.
 * The open-circuit swing is twice the pad swing, so 800 mVppd lands across a matched load.
+* The driver is DC coupled with its common mode at vtt and idles at 0 V differential,
+* so the lane starts from its own operating state and no coupler charge has to settle.
 .subckt driver inp inn outp outn
 
 * source terminations
-rsrcp inp ap 50
-rsrcn inn an 50
-
-* AC coupling, pad common mode comes from the receiver
-ccoup ap outp 100n
-ccoun an outn 100n
+rsrcp inp outp 50
+rsrcn inn outn 50
 .ends driver

@@ -11,9 +11,15 @@ The first ladder put most of each cell's loss in the dielectric branches on a co
 bias
 ----
 
-With a plain diode-connected reference, whose drain sits at VGS (about 1.06 V), the unit tail carried only 88 uA at 0.3 V of drain voltage. The reference diode is now cascoded so that its drain sits near 0.45 V, in the middle of the tails' drain range (``benches/bias_tb.sp``).
+With a plain diode-connected reference, whose drain sits at VGS (about 1.06 V), the unit tail carried only 88 uA at 0.3 V of drain voltage. The reference diode is now cascoded so that its drain sits near 0.4 V, in the middle of the tails' drain range.
 
-The x2 copy of IREF followed the pmos gate voltage and moved by 1.8% over corners. Lengthening the input pair from 1 um to 2 um roughly halved that.
+The first cut recharged vbn from its 600 uA reference alone. The line carries the gates of every tail and DAC source in the lane, about 50 pF, so a uic start of the whole lane had vbn at 0.73 V after 40 ns and no clock at the samplers. The bias now adds 60 boost units of the reference, with 15 times its current, for a fixed time after pd release or power-up, and a kick on the pmos gate line for the first 1 to 2 ns. Every tail is within 1% 9.6 to 14.9 ns after pd release over the corners (bench ``bias``). A few nanoseconds were not reached, because the boost must last long enough to converge at ff_cold, where its RC timer is shortest.
+
+The boost took several tries. A 40 um join switch limited the pull back to 9 mV/ns. Separate switches for the boost pmos and the boost diodes could not be timed closely enough, and 6 mA left unbalanced for about 100 ps stepped vbn by up to 23 mV. One drain switch at the slices' own node, which carries only the settling current, fixed that, and the boost diodes' gates join vbn through their own switch with a dummy, so their channel charge no longer pulls vbn down when they open.
+
+The low-threshold IREF copy first sat at 0.13 to 0.35 V of drain while the reference sat at its VGS, and the mirror came out 12% low. The reference now has the same cascode, with its gate at VDD. The timers' charging current also pulled down the pd inverter that gated the copy's cascode, so the timers have their own inverter.
+
+A resistor-set diode drain moved 37 mV at ss_hot with the resistor corner and gave 86 to 89 uA at 0.3 V. A wide cascode with 0.2 V across its resistor gives 90.8 uA.
 
 ctle
 ----
@@ -22,7 +28,7 @@ An Nx=1 input pair at 3 mA lost about 1.6 dB of gain at low frequency and 3.3 dB
 
 With the signal tails switched off for offset calibration, the input pair's collector-base capacitance alone left 8.6 mV of data at the outputs. Cross-coupled copies of the pair with shorted emitters cancel it, leaving 0.05 mV in simulation (``benches/ctle_tb.sp``). No mismatch run was made, so the residual on silicon depends on how well those capacitances match.
 
-The first calibration pass device (10 um hv pmos) drew about 55 uA from vbn when cal_short toggled and dipped vbn by 18 mV across the whole lane. Narrowing it to 2 um limits the dip to 4.5 mV, at the cost of about 0.3 us of settling.
+The first calibration pass device (10 um hv pmos) drew about 55 uA from vbn when cal_short toggled and dipped vbn by 18 mV across the whole lane. Narrowing it to 2 um limited the dip to 4.5 mV, but the tail gates then followed vbn in about 0.3 us, far too slowly for a wake or a transient start. The tails now stay on vbn, and four 80 um hv nmos switches steer each tail drain to the signal or the dummy emitter, their gates driven at full VCC swing by a shifter that powers up on the signal side.
 
 The zero was first placed against an approximate channel and left the first postcursor too small against the project's channel. RE and CE were retuned from 138 ohm and 390 fF to 112 ohm and 540 fF.
 
@@ -32,6 +38,8 @@ interp and clkbuf
 With 1.2 V gates, the hv nmos steering switches left each unit cell in triode (79 uA instead of 100 uA). Every control bit now has its own level shifter to VCC, with gate drivers that make each cell reach its new side before it leaves the old one. The first shifter took over 1 ns to release the old side, and resizing brought that to 0.7 ns at ss_cold.
 
 The first benches showed 3 to 4.6 ps of duty-cycle error that was not in the circuit. The clocks started at a rail, so the operating point left one side of every pair on, and npn self-heating (about 11 K/mW with a time constant of about 5 ns) held that offset through the transient. Every bench now starts its clocks from their common mode, and the error fell to 0.02 ps.
+
+Stepping the codes in one transient with two clock periods a code read each code about 1.5 codes early against separate transients, because a cell reaches its new side about 200 ps after a step and leaves the old one about 500 ps after it. The interpolator bench dwells five periods a code at 8 GHz and three at 4 GHz, and holds the first cell into a pair that carried no current for three dwells, because at ss_hot it settles in over 0.6 ns (``benches/interp_tb.sp``).
 
 Plain emitter followers could not make 20 ps edges into about 145 fF without more than 8 mA. Steered pull-downs driven by pilot followers now make 17.8 ps edges at 6.9 mA, which is still 0.9 mA over the block's budget.
 
@@ -53,11 +61,23 @@ With the threshold DAC in the clocked master's loads, the decided threshold at c
 
 The DAC drains on split-tail emitters put about 110 fF on each emitter and made a peaking stage with a long memory. The preamplifier uses a common tail, and the DAC currents enter its collectors behind a cascode whose gate is tied to VCC.
 
-The slave pass pair's collector-base capacitance kicked back into the master and gave 18 to 20 mV of hysteresis. Cross-coupled cap_cmim neutralisers bring it below 1.5 mV at tt.
+The slave pass pair's collector-base capacitance kicked back into the master and gave 18 to 20 mV of hysteresis. Cross-coupled cap_cmim neutralisers were meant to bring it below 1.5 mV at tt, but that figure came from a testbench that read only window centres. The mismatch bench, which kicks the input by 100 mV of alternating sign before each probe, measures 10 to 18 mV of hysteresis, which is still open.
+
+The samplers' long-channel DAC sources carried about 77% of the gate area on vbn and made the lane's bias far too slow to start. Quarter-area units at the same W/L gave an LSB 34% high at tt and a 31% current spread over the corners, because narrow and short hv devices shift with the corner. The units are now sized where the short-length and narrow-width shifts cancel (0.648/3.2 um for the tap, 0.4/4.2 um for the trim), which halves the sampler's vbn gate area to 1031 um2 and spreads the unit current by 1 to 2.5% over the corners. One DAC shared by both signs would have halved it again, but its operating point did not converge and a full code pulled the common drain to 0.2 to 0.4 V, so it was dropped.
+
+Over 20 mismatch samples the raw offset reaches 38.75 mV at ss_hot, beyond the trim range of +-31 mV. The kit gives every npn13G2 about 2.5 mV of VBE mismatch whatever its size, and the preamplifier's gain of 0.39 multiplies the master pair's offset by 2.6 at the input. One sample is left at 11 mV after trim, and more preamplifier gain or a wider trim range is needed (``benches/sampler_tb.sp``).
+
+A trim code changed in the middle of a transient takes about 7 ns to settle, because the cascode source on the side with no DAC current floats, so the mismatch bench runs each code in its own transient.
 
 A 300 mV swing at tt gave VBC of 0.31 to 0.33 V at ss_cold, so the sampler and mux loads were reduced, and their swing at tt is about 0.27 V and 0.25 V.
 
 A resistor-divider level for the select override lost 30% of the mux output at ss_hot. An Nx=8 diode at 4 uA now sets the level, which tracks VBE.
+
+The override's level shifter was a weak latch with no power-up state. A weak always-on pmos pull-up in its place lagged the VCC ramp by a threshold and let force_a reach 0.84 V at power-up. The shifter now pulls up through 50 kohm rppd resistors, so its outputs follow VCC while VDD is down or force is low, and clamps hold the override bases at vss without help from vbn. A 2 um shifter nmos took 1.6 ns to take over at ss_hot, and 10 um brings that to 0.77 ns (bench ``selforce``).
+
+With an Nx=1 override pair the live select kept about 2% of the tail at the slow corners (12 to 13 mV left in the forced output), because the device at 1 mA sits near its knee. An Nx=2 pair leaves 2.4 to 2.9 mV and adds 0.27 ps to the DFE loop.
+
+The level diode first had its collector on VCC as a follower, and its collector-base capacitance coupled the supply ramp into the forced base (0.39 V). The diode takes its collector from the driver.
 
 cml2cmos and tspc_deser
 -----------------------
@@ -70,9 +90,30 @@ Capturing every deserialiser line on the falling edge of the fully buffered cloc
 
 With rst released during a high clock phase, the word boundary moved by one cycle between corners. The divider reset must therefore fall while ck is low or stopped, which the lane's div_rst does because the dividers hold ck2 still.
 
+rx_logic and the lane model
+---------------------------
+
+The first PRBS7 generators were 64-deep XOR chains, which Icarus re-evaluated over and over, and the bench ran at 4 ms per rx_clk cycle. Each output bit is now one XOR of masked state bits, which gives 0.25 ms per cycle. The lane model made one word at a time (235 us a word) until it made 32 words at a time with a vectorised DFE (29 us).
+
+The cursors read up to 2.4 mV low on the specification's pulse, almost a whole monitor step, because PRBS7 pulls each conditional mean by the sum of the other cursors over 126. The logic now removes that pull using the sweep's mean level.
+
+Training first landed 2 to 5 codes off the best E. A 10 mV threshold grid gives up to 3 mV of error in E at each code, while neighbouring codes differ by 0.25 to 0.7 mV near the peak. Each sweep step now dithers its threshold by a pseudorandom part of a step, the default step is 5 mV, the best code is taken from a parabola fitted to E over nine codes, and the kept code is measured once more.
+
+The first comparison of codes worked modulo 2 UI, but a code's instant matters only modulo 1 UI, because a whole UI just hands each bit to the other stream. Codes are compared modulo 1 UI.
+
+Unrolled over 11 lags the cursor arithmetic took 392k um2 of sg13g2_stdcell. One lag per cycle and running sums that slide by one code bring it to 368k um2.
+
 Lane bench
 ----------
 
-With a maximum time step of 10 ps, the lane's transient stopped with "timestep too small" in the interpolator's input pair when its code lines moved. The lane bench now limits the step to 5 ps.
+The whole lane has no DC operating point. Newton from zero drives the npn13G2 thermal nodes to NaN, and without self-heating the clocked latches and the deserialiser's dynamic nodes still defeat gmin and source stepping. Every deck of the lane bench now starts from zero with ``tran ... uic``, the supplies, IREF and the common modes ramped in over 1 ns and the clocks running.
 
-Neither Newton iteration from zero, gmin stepping, source stepping nor ngspice's pseudo-transient finds an operating point for the whole lane, although each block converges alone. A lone monitor sampler (mon=1) already fails at the default tolerances, and converges with abstol at 100 pA and vntol at 10 uV. The bench therefore loosens those two tolerances and gives the whole lane the operating point of its front end (termination, bias and CTLE with the channel) as .nodeset lines. The pulse decks then converge at every corner, but the clock-instant deck and the whole lane still do not. The NaN comes from the thermal nodes of the npn13G2 self-heating network, and the sampler testbench converges once every HBT thermal node is given a .nodeset of 0 and vbn one of 1.05 V. The same .nodeset lines alone did not make the lane bench's clock-instant deck converge, so this failure is still open (see the pending list).
+The bench driver parked at the zero level charged its 100 nF couplers to -0.4 V per side, so every bit would have landed 0.4 V off centre. The driver is now DC coupled with its common mode at the corner's vtt and idles at 0 V differential, and the pulse response is half the difference of a positive and a negative pulse (asymmetry 0.4 to 0.5% of the peak).
+
+With Sparse 1.3 the whole lane ran at about 240 s of one core per simulated ns once its clocks ran. KLU and a 1 Tohm shunt on every node, which keeps the matrix regular where the deserialiser's dynamic nodes float, bring that to about 70 s/ns. With a 5 ps maximum step the trapezoidal rule still let an npn13G2 thermal node run to NaN at the same instant of the lane deck (12.16 ns, in the clock's cml2cmos) with either solver, with tighter tolerances and with 50 Newton iterations a step, and Gear failed earlier with a singular matrix at the divider reset. A 3 ps maximum step runs through, so the lane and sampler decks use it, and the front-end deck keeps 5 ps.
+
+The first threshold measurement read the sampler's decisions on a slow ramp and expected one turn from 0 to 1. Near the threshold each decision leans on the one before, so the decisions alternate over a band of 7.5 to 11 mV. The threshold is now taken midway between the first one and the last zero, and the band is printed.
+
+The interpolator's shifters still move the sampling phase by about half a code step in the second clock period after a code change, so a crossing read in a fixed window sometimes fell outside it. Each code is now read at its last crossing before the next code starts.
+
+The first word alignment took the word latency as zero and would have compared each word with bits 64 UI away. The bench now tries every PRBS7 offset and keeps the unique best. The latency at tt is about 124 UI from a bit's launch to the rx_clk edge that reads its word.

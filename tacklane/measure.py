@@ -109,6 +109,30 @@ def compare_words(sent_bits, words, first_bit_index, positions=None):
     return errors, WORD_BITS * len(words)
 
 
+def align_words(sent_bits, words, candidates, positions=None):
+    """Find the alignment of captured words against the sent bits.
+
+    Every first_bit_index in candidates is tried with compare_words. Returns
+    (best_first, best_errors, second_errors, bits_compared), second_errors
+    being the fewest errors at any other candidate. A tie for the best raises
+    ValueError, because the word boundary is then not known.
+    """
+    candidates = [int(first) for first in candidates]
+    if len(candidates) < 2:
+        raise ValueError("alignment needs two candidate offsets or more")
+    if len(set(candidates)) != len(candidates):
+        raise ValueError("candidate offsets repeat")
+    results = []
+    for first in candidates:
+        errors, compared = compare_words(sent_bits, words, first, positions=positions)
+        results.append((errors, first))
+    results.sort()
+    (best_errors, best_first), (second_errors, _) = results[0], results[1]
+    if second_errors == best_errors:
+        raise ValueError(f"two alignments tie at {best_errors} errors")
+    return best_first, best_errors, second_errors, compared
+
+
 # Eye
 
 def eye_height(v, bits, h, prev_bits):

@@ -15,7 +15,10 @@ MONITOR_MAX_CODE = 127
 COARSE_CODE_STEP = 4
 COARSE_TAP_STEP = 8
 CHECK_BITS = 1016
-CURSORS = range(-1, 4)
+CURSORS = range(-3, 8)
+EXACT_CURSOR = 0.5e-3
+VOLTAGE_BIN = 0.05e-3
+JITTER_SPAN = 8
 
 _erf = np.frompyfunc(math.erf, 1, 1)
 _erfc = np.frompyfunc(math.erfc, 1, 1)
@@ -172,8 +175,8 @@ def train(p, t, t_code, ui, offset=0.0, start_code=0, seed=0x7F):
     whose decisions are error-free over 1016 bits. Codes c - 32 to c + 31 are
     then stepped one at a time with the reference held, so the instant of a
     code reached across the wrap moves by whole clock periods (2 UI). Each code
-    gets conditional-mean cursors, h = r1 on the tap DAC and
-    E = r0 - |r-1| - |r2| - |r3|.
+    gets conditional-mean cursors r-3 to r7, h = r1 on the tap DAC and
+    E = r0 - sum of |rn| over every other cursor of that set.
 
     Returns (code, h_code, E, table, t_sample): table holds E for every code
     (V) and t_sample is the chosen code's instant on the pulse's time axis.
@@ -256,24 +259,80 @@ def _gaussian_tail(margin, sigma):
     return np.where(sigma > 0, tail, hard)
 
 
-def ber_by_phase(p, t, phases, ui, h, sigma_v=2e-3, sigma_t=0.5e-12, offset=0.0, seed=0x7F):
-    """Estimated BER at each sampling phase over the 127 PRBS7 patterns.
+def isi_distribution(d, step=VOLTAGE_BIN):
+    """Distribution of X = sum e_n d_n over independent equiprobable e_n = +-1.
 
-    The threshold is +-h by the previous bit, assumed right. Each pattern's
-    noise is sqrt(sigma_v^2 + (sigma_t slope)^2), slope being its own signal
-    slope at that phase.
+    Returns (x, probability) on a grid of the given step. Each two-point term is
+    added by shifting the mass, split between the two nearest bins so that the
+    mean and spread of small terms are kept.
+    """
+    d = np.abs(np.asarray(d, dtype=float))
+    reach = float(d.sum())
+    bins = int(math.ceil(reach / step)) + 2
+    x = step * np.arange(-bins, bins + 1)
+    probability = np.zeros(x.size)
+    probability[bins] = 1.0
+    for value in d:
+        whole, fraction = divmod(value / step, 1.0)
+        whole = int(whole)
+        shifted = np.zeros_like(probability)
+        for sign in (1, -1):
+            for offset, weight in ((whole, 1.0 - fraction), (whole + 1, fraction)):
+                if weight == 0.0:
+                    continue
+                shift = sign * offset
+                if shift >= 0:
+                    shifted[shift:] += 0.5 * weight * probability[:probability.size - shift]
+                else:
+                    shifted[:shift] += 0.5 * weight * probability[-shift:]
+        probability = shifted
+    return x, probability
+
+
+def _voltage_ber(p, t, phase, ui, h, sigma_v, offset):
+    # Margin of a decision is r0 + sum e_n d_n with d_1 = r1 - h, because the
+    # threshold +-h follows the previous bit. Cursors too small to matter alone
+    # join the Gaussian noise.
+    n = cursor_indices(t, phase, ui)
+    n = n[n != 0]
+    r0 = float(sample_pulse(p, t, phase))
+    d = sample_pulse(p, t, phase + n * ui)
+    d = np.where(n == 1, d - h, d)
+    large = np.abs(d) >= EXACT_CURSOR
+    sigma = math.sqrt(sigma_v ** 2 + float(np.sum(d[~large] ** 2)))
+    x, probability = isi_distribution(d[large])
+    used = probability > 1e-40
+    x, probability = x[used], probability[used]
+    total = 0.0
+    for sign in (1, -1):
+        margin = r0 + x + sign * offset
+        total += 0.5 * float(np.sum(probability * _gaussian_tail(margin, np.full(margin.size, sigma))))
+    return total
+
+
+def ber_by_phase(p, t, phases, ui, h, sigma_v=2e-3, sigma_t=0.5e-12, offset=0.0):
+    """Estimated BER at each sampling phase over the exact ISI distribution of every cursor.
+
+    Every cursor of the pulse's record enters, each with an independent equiprobable
+    sign, the first postcursor less the tap h. Input noise is Gaussian of sigma_v.
+    Random jitter of sigma_t moves the sampling instant, so the BER is averaged over
+    a Gaussian spread of phase.
     """
     p, t = _check_pulse(p, t)
     phases = np.asarray(phases, dtype=float)
-    bits = period_bits(seed)
-    s = symbols(bits)
-    threshold = np.where(np.roll(bits, 1) == 1, h, -h)
+    if sigma_t <= 0:
+        return np.array([_voltage_ber(p, t, phase, ui, h, sigma_v, offset) for phase in phases])
 
-    v = stream_voltages(p, t, phases, ui, bits, periodic=True)
-    slope = stream_voltages(np.gradient(p, t), t, phases, ui, bits, periodic=True)
-    margin = s[:, None] * (v + offset - threshold[:, None])
-    sigma = np.sqrt(sigma_v ** 2 + (sigma_t * slope) ** 2)
-    return _gaussian_tail(margin, sigma).mean(axis=0)
+    # voltage BER on a fine grid, then averaged over the jitter
+    step = sigma_t / 8
+    reach = JITTER_SPAN * sigma_t
+    grid = np.arange(phases.min() - reach, phases.max() + reach + step, step)
+    rates = np.array([_voltage_ber(p, t, phase, ui, h, sigma_v, offset) for phase in grid])
+    z = np.linspace(-JITTER_SPAN, JITTER_SPAN, 8 * JITTER_SPAN + 1)
+    weights = np.exp(-z ** 2 / 2)
+    weights /= weights.sum()
+    return np.array([float(np.sum(weights * np.interp(phase + sigma_t * z, grid, rates)))
+                     for phase in phases])
 
 
 def phase_grid(centre, ui, points=501):
@@ -281,8 +340,7 @@ def phase_grid(centre, ui, points=501):
     return centre + ui * np.linspace(-0.5, 0.5, points)
 
 
-def opening_ui(p, t, phases, ui, h, sigma_v=2e-3, sigma_t=0.5e-12, ber=1e-12, offset=0.0,
-               seed=0x7F):
+def opening_ui(p, t, phases, ui, h, sigma_v=2e-3, sigma_t=0.5e-12, ber=1e-12, offset=0.0):
     """Horizontal opening (UI) at the target BER.
 
     The opening is the contiguous range of phases around the lowest BER over
@@ -293,7 +351,7 @@ def opening_ui(p, t, phases, ui, h, sigma_v=2e-3, sigma_t=0.5e-12, ber=1e-12, of
     if phases.ndim != 1 or phases.size < 2 or np.any(np.diff(phases) <= 0):
         raise ValueError("phases must be an increasing 1-D grid")
 
-    rates = ber_by_phase(p, t, phases, ui, h, sigma_v, sigma_t, offset, seed)
+    rates = ber_by_phase(p, t, phases, ui, h, sigma_v, sigma_t, offset)
     margin = math.log10(ber) - np.log10(np.maximum(rates, 1e-300))
     best = int(np.argmin(rates))
     return measure.positive_span(phases - phases[best], margin) / ui

@@ -73,6 +73,30 @@ def test_wrong_mapping_gives_errors():
     assert errors > 0.2 * compared
 
 
+def test_alignment_finds_known_offset():
+    sent = prbs7(600)
+    positions = measure.word_bit_positions(odd_first=True)
+    words = capture(sent, 83, 3, positions)
+    first, errors, second, compared = measure.align_words(sent, words, range(40, 167), positions)
+    print(f"aligned at {first} with {errors} errors, second best {second} of {compared}")
+    assert (first, errors, compared) == (83, 0, 192)
+    assert second > 0.3 * compared
+
+
+def test_alignment_keeps_flipped_bit_and_rejects_ties():
+    sent = prbs7(600)
+    words = capture(sent, 100, 2)
+    words[1][7] ^= 1
+    assert measure.align_words(sent, words, range(50, 177))[:2] == (100, 1)
+
+    # a stream of one value matches every offset equally
+    flat = np.zeros(600, dtype=int)
+    with pytest.raises(ValueError):
+        measure.align_words(flat, capture(flat, 0, 2), range(0, 127))
+    with pytest.raises(ValueError):
+        measure.align_words(sent, words, [100])
+
+
 def test_garbled_or_short_input_raises():
     sent = prbs7(800)
     words = capture(sent, 0, 3)

@@ -37,9 +37,11 @@ def lane_codes():
 # Known answers from "Equalization of Multimode Optical Fiber Systems" (Bell System Technical Journal, 1982)
 
 def test_eye_opening_of_gaussian_rectangle():
+    # the training's own criterion and cursor set
     p, t = kasper_pulse()
-    centre = model.eye_criterion(model.cursors(p, t, 0.0, 1.0, range(-10, 11)))
-    early_cursors = model.cursors(p, t, -0.5, 1.0, range(-10, 11))
+    assert list(model.CURSORS) == list(range(-3, 8))
+    centre = model.eye_criterion(model.cursors(p, t, 0.0, 1.0))
+    early_cursors = model.cursors(p, t, -0.5, 1.0)
     early = model.eye_criterion(early_cursors)
     print(f"E at the centre {centre:.4f}, 0.5 T early {early:.4f}")
     assert centre == pytest.approx(0.055, abs=0.002)
@@ -169,6 +171,24 @@ def test_train_picks_phase_ahead_of_peak():
     t_code = lane_codes()
     result = model.train(p, t, t_code, UI)
     check_training(result, p, t, t_code)
+
+
+def test_train_keeps_code_ahead_of_centre():
+    p, t = lane_pulse()
+    _, _, _, table, instant = model.train(p, t, lane_codes(), UI)
+    centre = t[int(np.argmax(p))]
+    print(f"kept instant {(instant - centre) / UI:+.3f} UI from the pulse centre")
+    assert instant < centre - 0.2 * UI
+
+
+def test_short_cursor_set_would_sample_at_centre():
+    # r-1 to r3 alone prefer the centre, which is why training sums r-3 to r7
+    p, t = kasper_pulse()
+    short = range(-1, 4)
+    centre = model.eye_criterion(model.cursors(p, t, 0.0, 1.0, short))
+    early = model.eye_criterion(model.cursors(p, t, -0.5, 1.0, short))
+    assert centre == pytest.approx(0.110, abs=0.002)
+    assert early == pytest.approx(0.088, abs=0.002)
 
 
 def test_train_from_eye_crossing():

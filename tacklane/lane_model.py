@@ -1,0 +1,392 @@
+# Lane model for the logic bench
+
+import math
+
+import numpy as np
+
+from tacklane import model
+from tacklane.prbs import PERIOD, period_bits
+
+UI = 62.5e-12
+CODES = 64
+WORD_BITS = 64
+MONITOR_BITS = 8
+TAP_STEP = 2e-3
+TRIM_STEP = 1e-3
+MONITOR_STEP = 2.5e-3
+JITTER = 0.5e-12
+NOISE = 2e-3
+CAL_RESIDUAL = 0.1e-3
+BIAS_SETTLE = 40e-9
+TRAINING_CURSORS = range(-3, 8)
+BATCH_WORDS = 32
+
+LINE_CARD = {
+    "cells": 20,
+    "rdc": 0.1, "lext": 300.5e-12, "rskin": 1.5912,
+    "skin": [(0.4598, 0.1e9), (0.4428, 0.5e9), (1.1994, 2.5e9), (2.4386, 12.5e9), (6.9145, 62.5e9)],
+    "cext": 98.65e-15, "gdiel": 1.5002e-4,
+    "dielectric": [(0.1384, 0.1e9), (0.4888, 0.5e9), (2.6225, 2.5e9), (12.2375, 12.5e9), (86.3018, 62.5e9)],
+    "tx_pad": 200e-15, "connector_c": 100e-15, "connector_l": 0.45e-9, "rx_pad": 150e-15,
+}
+
+
+# Pulses
+
+def spec_pulse(ui=UI, settle=0.3, step=0.25e-12):
+    """Unit-area rectangle of width T convolved with a Gaussian of sigma 0.937 T.
+
+    It is scaled so that a long run of ones settles at `settle` volts, which
+    puts its peak near 0.41 settle and keeps every PRBS7 level inside the
+    monitor's +-320 mV.
+    """
+    t = np.arange(-12 * ui, 12 * ui + step / 2, step)
+    return settle * ui * model.gaussian_rect_pulse(t, ui, 0.937 * ui), t
+
+
+def _series_impedance(omega, card):
+    z = card["rdc"] + 1j * omega * card["lext"]
+    for weight, corner in card["skin"]:
+        r = card["rskin"] * weight
+        l = r / (2 * math.pi * corner)
+        z = z + r * 1j * omega * l / (r + 1j * omega * l)
+    return z
+
+
+def _shunt_admittance(omega, card, share):
+    y = 1j * omega * share * card["cext"]
+    for weight, corner in card["dielectric"]:
+        g = share * card["gdiel"] * weight
+        c = g / (2 * math.pi * corner)
+        y = y + 1 / (1 / g + 1 / (1j * omega * c))
+    return y
+
+
+def _chain(matrices):
+    a, b, c, d = (np.ones_like(matrices[0][0]), np.zeros_like(matrices[0][0]),
+                  np.zeros_like(matrices[0][0]), np.ones_like(matrices[0][0]))
+    for m_a, m_b, m_c, m_d in matrices:
+        a, b, c, d = a * m_a + b * m_c, a * m_b + b * m_d, c * m_a + d * m_c, c * m_b + d * m_d
+    return a, b, c, d
+
+
+def line_card_response(freq, card=LINE_CARD, source=50.0, load=50.0, esd=50e-15):
+    """One side of the line card ladder from the open-circuit source to the pad, as V_pad / V_source."""
+    # Evaluate DC at 1 Hz, where every branch capacitor is open.
+    omega = 2 * math.pi * np.maximum(np.asarray(freq, dtype=float), 1.0)
+    one, zero = np.ones_like(omega, dtype=complex), np.zeros_like(omega, dtype=complex)
+
+    def series(z):
+        return (one, z * one, zero, one)
+
+    def shunt(y):
+        return (one, zero, y * one, one)
+
+    stages = [series(source), shunt(1j * omega * card["tx_pad"]),
+              shunt(1j * omega * card["connector_c"]), series(1j * omega * card["connector_l"]),
+              shunt(1j * omega * card["connector_c"]), shunt(_shunt_admittance(omega, card, 0.5))]
+    z_cell = _series_impedance(omega, card)
+    for cell in range(1, card["cells"] + 1):
+        stages.append(series(z_cell))
+        stages.append(shunt(_shunt_admittance(omega, card, 0.5 if cell == card["cells"] else 1.0)))
+    stages.append(shunt(1j * omega * card["rx_pad"] + 1j * omega * esd + 1 / load))
+    a, _, _, _ = _chain(stages)
+    return 1 / a
+
+
+def ctle_response(freq, peaking_db=8.0, peak_freq=8e9, poles=(12e9, 24e9), gain=1.0):
+    """One zero and two poles, the zero placed for the given peaking over DC at peak_freq."""
+    s_peak = 1j * peak_freq
+    pole_loss = abs(1 + s_peak / poles[0]) * abs(1 + s_peak / poles[1])
+    target = 10 ** (peaking_db / 20) * pole_loss
+    zero = peak_freq / math.sqrt(target ** 2 - 1)
+    s = 1j * np.asarray(freq, dtype=float)
+    return gain * (1 + s / zero) / ((1 + s / poles[0]) * (1 + s / poles[1]))
+
+
+def channel_pulse(ui=UI, swing=0.4, edge=20e-12, ctle_gain=0.72, step=0.25e-12, span=64e-9):
+    """Pulse at the sampler input through the line card ladder and the CTLE.
+
+    The driver sends one UI of +-swing per side (open circuit) through 50 ohm
+    with trapezoid edges. The response is taken by inverse FFT of the ladder's
+    ABCD chain and the CTLE, then trimmed to 8 UI ahead of its peak and 120 UI
+    after it, inside one PRBS7 period. Differential, so twice one side. The
+    CTLE's DC gain keeps the longest PRBS7 run inside the monitor's range.
+    """
+    points = int(round(span / step))
+    freq = np.fft.rfftfreq(points, step)
+    start = 2e-9
+    centre = start + edge / 2 + ui / 2
+    spectrum = (swing * ui * np.sinc(freq * ui) * np.sinc(freq * edge)
+                * np.exp(-2j * math.pi * freq * centre))
+    response = line_card_response(freq) * ctle_response(freq, gain=ctle_gain)
+    wave = 2 * np.fft.irfft(spectrum * response / step, n=points)
+    time = np.arange(points) * step
+    peak = time[int(np.argmax(wave))]
+    keep = (time >= peak - 8 * ui) & (time <= peak + 120 * ui)
+    return wave[keep], time[keep] - peak
+
+
+def code_instants(p, t, ui=UI, lead=1.3):
+    """Absolute sampling instant of each code: 2 UI over 64 codes, code 0 `lead` UI ahead of the peak."""
+    peak = t[int(np.argmax(p))]
+    return peak - lead * ui + np.arange(CODES) * 2 * ui / CODES
+
+
+# Eye criterion over the training's cursors
+
+def training_eye(p, t, instant, ui=UI):
+    cursors = model.cursors(p, t, instant, ui, taps=TRAINING_CURSORS)
+    return model.eye_criterion(cursors), cursors
+
+
+def eye_by_code(p, t, t_code, ui=UI):
+    """E of each code over the training's cursors.
+
+    A code's instant counts modulo one UI, because a whole UI only hands each
+    bit to the other stream, so each code takes its best instant near the peak.
+    """
+    peak = t[int(np.argmax(p))]
+    eyes = np.empty(CODES)
+    for code in range(CODES):
+        nearest = t_code[code] + ui * round((peak - t_code[code]) / ui)
+        eyes[code] = max(training_eye(p, t, nearest + shift * ui, ui)[0] for shift in (-1, 0, 1))
+    return eyes
+
+
+# Interpolator code from the sign bits and thermometer weight
+
+def decode_code(pi_sign, weight):
+    negative_i, negative_q = pi_sign & 1, (pi_sign >> 1) & 1
+    if not negative_i and not negative_q:
+        return weight % CODES
+    if negative_i and not negative_q:
+        return 32 - weight
+    if negative_i and negative_q:
+        return 32 + weight
+    return (64 - weight) % CODES
+
+
+def encode_code(code):
+    """Sign bits and Q weight of a code, as the logic drives them between boundaries."""
+    quadrant, step = divmod(code % CODES, 16)
+    weight = 16 - step if quadrant % 2 else step
+    negative_i = quadrant in (1, 2)
+    negative_q = quadrant in (2, 3)
+    return int(negative_i) | int(negative_q) << 1, weight
+
+
+def pack_controls(code=0, tap=0, monitor=0, trims=(0,) * 5, pd=0, div_rst=0, cal_short=0,
+                  sel_force=0, sel_value=0, rate=0):
+    """Pack lane controls the way the testbench concatenates the logic's outputs."""
+    pi_sign, weight = encode_code(code)
+    values = {"rate": rate, "div_rst": div_rst, "pd": pd, "cal_short": cal_short,
+              "sel_value": sel_value, "sel_force": sel_force, "pi_weight": (1 << weight) - 1,
+              "pi_sign": pi_sign, "mon_th": monitor & 0xFF, "tap_odd": tap, "tap_even": tap,
+              "ofs": sum((trim & 0x3F) << (6 * i) for i, trim in enumerate(trims))}
+    packed, shift = 0, 0
+    for name, width in Controls.FIELDS:
+        packed |= values[name] << shift
+        shift += width
+    return packed
+
+
+class Controls:
+    """Lane controls unpacked from the logic's outputs."""
+
+    FIELDS = [("rate", 1), ("div_rst", 1), ("pd", 1), ("cal_short", 1), ("sel_value", 2),
+              ("sel_force", 2), ("pi_weight", 16), ("pi_sign", 2), ("mon_th", 8),
+              ("tap_odd", 7), ("tap_even", 7), ("ofs", 30)]
+
+    def __init__(self, packed):
+        for name, width in self.FIELDS:
+            setattr(self, name, packed & ((1 << width) - 1))
+            packed >>= width
+        self.weight = bin(self.pi_weight).count("1")
+        self.code = decode_code(self.pi_sign, self.weight)
+        self.trims = [_signed((self.ofs >> (6 * i)) & 0x3F, 6) for i in range(5)]
+        self.monitor = _signed(self.mon_th, 8)
+
+
+def _signed(value, width):
+    return value - (1 << width) if value >> (width - 1) else value
+
+
+class Lane:
+    """The analog half of the lane, one rx_clk word at a time.
+
+    Decision i is taken at i UI + instant, where the instant follows the
+    interpolator code and is unwrapped across the code wrap, so that a full
+    turn moves it by one clock period (2 UI). rx_data bit 32 s + 8 l + j holds
+    stream s (0 even, 1 odd), demux line l, bit j, which is the stream's decision
+    4 j + (l + rotation) mod 4 of the word. rx_mon bit j is the monitor's
+    decision at the instant of even line 0, bit j. The rotation is drawn anew
+    each time the dividers leave reset. Samplers 0 to 4 are even +h, even -h,
+    odd +h, odd -h and the monitor.
+    """
+
+    def __init__(self, p, t, t_code, ui=UI, offsets=(0.0,) * 5, noise=NOISE, jitter=JITTER,
+                 residual=CAL_RESIDUAL, bias_settle=BIAS_SETTLE, seed=1):
+        self.p, self.t = model._check_pulse(p, t)
+        self.t_code = np.asarray(t_code, dtype=float)
+        self.ui = ui
+        self.offsets = np.asarray(offsets, dtype=float)
+        self.noise = noise
+        self.jitter = jitter
+        self.residual = residual
+        self.bias_settle = bias_settle
+        self.rng = np.random.default_rng(seed)
+        self.bits = period_bits()
+        self.symbols = model.symbols(self.bits)
+        self.slope_pulse = np.gradient(self.p, self.t)
+
+        self.divider_dead = False
+        self.drift = 0.0
+        self.running = False
+        self.powered_at = None
+        self.index = 0
+        self.rotation = 0
+        self.last_decision = 0
+        self.unwrapped = None
+        self.last_code = None
+        self.cache_key = None
+        self.controls = None
+        self.packed = None
+        self.log = []
+        self.batch = []
+        self.layout = self._layout()
+
+    def _layout(self):
+        # rx_data position of every time-ordered decision, for each rotation
+        layout = np.empty((4, WORD_BITS), dtype=int)
+        for rotation in range(4):
+            for stream in range(2):
+                for line in range(4):
+                    for j in range(8):
+                        q = 4 * j + (line + rotation) % 4
+                        layout[rotation, 2 * q + stream] = 32 * stream + 8 * line + j
+        return layout
+
+    def instant(self):
+        wraps, code = divmod(self.unwrapped, CODES)
+        return self.t_code[code] + 2 * self.ui * wraps + self.drift
+
+    def _voltages(self):
+        key = (self.unwrapped, self.drift)
+        if key != self.cache_key:
+            instant = self.instant()
+            self.v_period = model.stream_voltages(self.p, self.t, instant, self.ui, self.bits, periodic=True)
+            self.slope_period = model.stream_voltages(self.slope_pulse, self.t, instant, self.ui,
+                                                      self.bits, periodic=True)
+            n = model.cursor_indices(self.t, instant, self.ui)
+            self.main_lag = int(n[np.argmax(model.sample_pulse(self.p, self.t, instant + n * self.ui))])
+            self.cache_key = key
+        return self.v_period, self.slope_period
+
+    def update(self, packed, now):
+        """Take the logic's packed controls at time `now` (s). Returns True while rx_clk runs."""
+        if packed != self.packed:
+            self.packed = packed
+            self._drop_batch()
+            controls = Controls(packed)
+            if self.controls is not None and self.controls.pd and not controls.pd:
+                self.powered_at = now
+            if self.controls is None and not controls.pd:
+                self.powered_at = now
+            if self.last_code is None:
+                self.unwrapped = controls.code
+            else:
+                self.unwrapped += (controls.code - self.last_code + 32) % CODES - 32
+            self.last_code = controls.code
+            self.controls = controls
+
+        runs = not (self.controls.pd or self.controls.div_rst or self.divider_dead)
+        if runs and not self.running:
+            # the dividers start in any state, and the data have moved on
+            self._drop_batch()
+            self.rotation = int(self.rng.integers(4))
+            self.index = int(self.rng.integers(PERIOD))
+        self.running = runs
+        return runs
+
+    def set_drift(self, drift):
+        self._drop_batch()
+        self.drift = drift
+
+    def _drop_batch(self):
+        # Words made ahead under old controls are thrown away, and the lane
+        # resumes from the first of them.
+        if self.batch:
+            self.index, self.last_decision = self.batch[0][2], self.batch[0][3]
+        self.batch = []
+
+    def word(self, now):
+        """Return (rx_data, rx_mon) of the next word, as integers."""
+        settled = self.powered_at is not None and now - self.powered_at >= self.bias_settle
+        if not settled:
+            self._drop_batch()
+            self.index = (self.index + WORD_BITS) % PERIOD
+            decisions = self.rng.integers(0, 2, WORD_BITS)
+            monitor = self.rng.integers(0, 2, MONITOR_BITS)
+            self.log.append((now, WORD_BITS))
+            return self._pack(decisions[None, :], monitor[None, :])[0]
+        if not self.batch:
+            self._make_batch()
+        data, mon, _, _, errors = self.batch.pop(0)
+        self.log.append((now, errors))
+        return data, mon
+
+    def _make_batch(self, words=BATCH_WORDS):
+        c = self.controls
+        bits = words * WORD_BITS
+        positions = (self.index + np.arange(bits)) % PERIOD
+        v_period, slope_period = self._voltages()
+
+        # input at each decision
+        if c.cal_short:
+            v = self.residual * self.symbols[positions]
+        else:
+            v = v_period[positions] + self.jitter * slope_period[positions] * self.rng.standard_normal(bits)
+        v = v + self.noise * self.rng.standard_normal(bits)
+
+        # samplers
+        trims = np.asarray(c.trims, dtype=float) * TRIM_STEP
+        level = self.offsets[:4] + trims[:4]
+        even = np.arange(bits) % 2 == 0
+        taps = np.where(even, c.tap_even, c.tap_odd) * TAP_STEP
+        high = v + np.where(even, level[0], level[2]) > taps
+        low = v + np.where(even, level[1], level[3]) > -taps
+
+        # Unrolled mux loop, each stream selected by the other's latest
+        # decision. Where both samplers agree, or the select is forced, the
+        # decision is known; between them it holds or toggles with the last one.
+        force = np.where(even, c.sel_force & 1, (c.sel_force >> 1) & 1).astype(bool)
+        value = np.where(even, c.sel_value & 1, (c.sel_value >> 1) & 1).astype(bool)
+        known = force | (high == low)
+        known_value = np.where(force, np.where(value, high, low), high)
+        toggles = np.cumsum(~known & ~high & low)
+        last = np.maximum.accumulate(np.where(known, np.arange(bits), -1))
+        start = np.where(last >= 0, known_value[np.maximum(last, 0)], bool(self.last_decision))
+        flips = toggles - np.where(last >= 0, toggles[np.maximum(last, 0)], 0)
+        decisions = (start ^ (flips & 1).astype(bool)).astype(int)
+
+        # monitor on even line 0
+        spots = (WORD_BITS * np.arange(words)[:, None] + 8 * np.arange(MONITOR_BITS)[None, :]
+                 + 2 * self.rotation)
+        monitor = (v[spots] + self.offsets[4] + trims[4] > c.monitor * MONITOR_STEP).astype(int)
+
+        expected = self.bits[(positions - self.main_lag) % PERIOD]
+        errors = np.count_nonzero((decisions != expected).reshape(words, WORD_BITS), axis=1)
+        packed = self._pack(decisions.reshape(words, WORD_BITS), monitor)
+        previous = np.concatenate(([self.last_decision], decisions[WORD_BITS - 1:-1:WORD_BITS]))
+        self.batch = [(data, mon, (self.index + WORD_BITS * k) % PERIOD, int(previous[k]), int(errors[k]))
+                      for k, (data, mon) in enumerate(packed)]
+        self.index = (self.index + bits) % PERIOD
+        self.last_decision = int(decisions[-1])
+
+    def _pack(self, decisions, monitor):
+        placed = np.empty_like(decisions)
+        placed[:, self.layout[self.rotation]] = decisions
+        data = np.packbits(placed.astype(np.uint8), axis=1, bitorder="little")
+        mon = np.packbits(np.asarray(monitor, dtype=np.uint8), axis=1, bitorder="little")
+        return [(int.from_bytes(d.tobytes(), "little"), int(m[0])) for d, m in zip(data, mon)]

@@ -1,0 +1,508 @@
+# Logic cases against the lane model
+
+import json
+import math
+import os
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from tacklane import lane_model, model
+
+REFCLK_NS = 8
+RX_CLK_NS = 4
+WORD_NS = 8
+
+CONTROL, OVERRIDE, SEARCH, TIMING, STATUS, TIMEOUTS, RESULT, EYE, ERRORS, CURSOR, SELECT, TRIM, BUS = range(13)
+TIMING_DEFAULT = 0xFFFF0408
+CURSOR_UNIT = 2.5e-3 / (8064 * 127)
+
+STATES = ["IDLE", "BIAS", "DIVRST", "CLKCHK", "CAL", "COARSE", "SWEEP", "WALK", "ALIGN", "WAKE",
+          "DONE", "SLEEP", "FAIL"]
+STATE = {name: code for code, name in enumerate(STATES)}
+
+
+def signed(value, width=32):
+    return value - (1 << width) if value >> (width - 1) else value
+
+
+class Bench:
+    """Clocks, reset, register bus and lane model around the logic."""
+
+    def __init__(self, dut, lane, case):
+        self.dut = dut
+        self.lane = lane
+        self.case = case
+        self.checks = []
+        self.figures = {}
+        self.bus_busy = False
+
+    def log(self, text):
+        self.dut._log.info(text)
+
+    def check(self, name, passed, detail=""):
+        passed = bool(passed)
+        self.checks.append({"name": name, "passed": passed, "detail": str(detail)})
+        self.log(f"{'pass' if passed else 'FAIL'}: {name} {detail}")
+
+    def save(self):
+        path = os.environ.get("LOGIC_RESULTS")
+        if path:
+            with open(path, "a") as handle:
+                handle.write(json.dumps({"case": self.case, "checks": self.checks,
+                                         "figures": self.figures}) + "\n")
+        failed = [c["name"] for c in self.checks if not c["passed"]]
+        assert not failed, f"failed checks: {failed}"
+
+    async def start(self, run_lane=True):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.rx_clk_enable.value = 0
+        dut.lane_word.value = 0
+        dut.reg_address.value = 0
+        dut.reg_write_data.value = 0
+        dut.reg_write.value = 0
+        dut.reg_read.value = 0
+        dut.rx_clk_free.value = 0
+        Clock(dut.refclk, REFCLK_NS, unit="ns").start()
+        await Timer(1300, unit="ps")
+        Clock(dut.rx_clk_free, RX_CLK_NS, unit="ns").start()
+        if run_lane:
+            cocotb.start_soon(self.drive_lane())
+        await self.reset()
+
+    async def reset(self):
+        self.dut.rst_n.value = 0
+        for _ in range(4):
+            await RisingEdge(self.dut.refclk)
+        self.dut.rst_n.value = 1
+        for _ in range(4):
+            await RisingEdge(self.dut.refclk)
+
+    async def drive_lane(self):
+        # Take the controls on each falling edge of the free clock and hand the
+        # lane's next word to the following rising edge.
+        dut, lane = self.dut, self.lane
+        edge = FallingEdge(dut.rx_clk_free)
+        controls, enable, word = dut.controls, dut.rx_clk_enable, dut.lane_word
+        while True:
+            await edge
+            now = get_sim_time("ns") * 1e-9
+            runs = lane.update(int(controls.value), now)
+            enable.value = int(runs)
+            if runs:
+                data, mon = lane.word(now)
+                word.value = (mon << 64) | data
+
+    async def write(self, address, value):
+        dut = self.dut
+        while self.bus_busy:
+            await RisingEdge(dut.refclk)
+        self.bus_busy = True
+        await FallingEdge(dut.refclk)
+        dut.reg_address.value = address
+        dut.reg_write_data.value = value & 0xFFFFFFFF
+        dut.reg_write.value = 1
+        await FallingEdge(dut.refclk)
+        dut.reg_write.value = 0
+        self.bus_busy = False
+
+    async def read(self, address):
+        dut = self.dut
+        while self.bus_busy:
+            await RisingEdge(dut.refclk)
+        self.bus_busy = True
+        await FallingEdge(dut.refclk)
+        dut.reg_address.value = address
+        dut.reg_read.value = 1
+        await FallingEdge(dut.refclk)
+        dut.reg_read.value = 0
+        value = int(dut.reg_read_data.value)
+        self.bus_busy = False
+        return value
+
+    async def state(self):
+        return (await self.read(STATUS)) & 0xF
+
+    async def wait_for_state(self, wanted, limit_us, poll_ns=1000):
+        """Poll until the sequencer is in one of the wanted states; returns the state or None."""
+        wanted = {STATE[name] for name in wanted}
+        for _ in range(int(limit_us * 1000 / poll_ns)):
+            state = await self.state()
+            if state in wanted:
+                return state
+            await Timer(poll_ns, unit="ns")
+        return None
+
+    async def train(self, limit_us, search=None):
+        if search is not None:
+            await self.write(SEARCH, search)
+        await self.write(CONTROL, 1)
+        start = get_sim_time("ns")
+        state = await self.wait_for_state(["DONE", "FAIL"], limit_us)
+        elapsed = (get_sim_time("ns") - start) / 1000
+        self.log(f"training ended in {STATES[state] if state is not None else 'no state'} after {elapsed:.1f} us")
+        return state
+
+    async def result(self):
+        value = await self.read(RESULT)
+        return {"code": value & 0x3F, "tap": (value >> 8) & 0x7F, "coarse": (value >> 16) & 0x3F}
+
+    async def status(self):
+        value = await self.read(STATUS)
+        return {"state": value & 0xF, "trained": (value >> 5) & 1, "lock": (value >> 6) & 1,
+                "no_eye": (value >> 7) & 1, "exhausted": (value >> 12) & 0x1F,
+                "trains": (value >> 28) & 0xF}
+
+    async def trims(self):
+        value = await self.read(TRIM)
+        return [signed((value >> (6 * i)) & 0x3F, 6) for i in range(5)]
+
+
+def spec_lane(**options):
+    p, t = lane_model.spec_pulse()
+    return lane_model.Lane(p, t, lane_model.code_instants(p, t), **options)
+
+
+def channel_lane(**options):
+    p, t = lane_model.channel_pulse()
+    return lane_model.Lane(p, t, lane_model.code_instants(p, t), **options)
+
+
+def crossing_code(lane):
+    # code whose instant lies half a UI after the pulse peak, on the eye crossing
+    peak = lane.t[int(np.argmax(lane.p))]
+    phase = (lane.t_code - peak - 0.5 * lane.ui) / (2 * lane.ui)
+    return int(np.argmin(np.abs(phase - np.round(phase))))
+
+
+async def check_training(bench, state, label):
+    """Checks shared by every training: DONE, E within one code of the model's best, clean data."""
+    lane = bench.lane
+    bench.check(f"{label}: training reaches DONE", state == STATE["DONE"],
+                STATES[state] if state is not None else "no end")
+    if state != STATE["DONE"]:
+        return None
+
+    result = await bench.result()
+    eyes = lane_model.eye_by_code(lane.p, lane.t, lane.t_code + lane.drift, lane.ui)
+    best = int(np.argmax(eyes))
+    floor = min(eyes[(best - 1) % 64], eyes[(best + 1) % 64])
+    code = result["code"]
+    reported = signed(await bench.read(EYE)) * CURSOR_UNIT
+    bench.log(f"{label}: code {code} (model best {best}), E {1e3 * eyes[code]:.2f} mV in the model, "
+              f"{1e3 * reported:.2f} mV measured, best {1e3 * eyes[best]:.2f} mV, h code {result['tap']}")
+    bench.check(f"{label}: E within one code of the model's best", eyes[code] >= floor - 1e-9,
+                f"code {code}, best {best}")
+    bench.figures[f"{label}_code_distance"] = int(min((code - best) % 64, (best - code) % 64))
+
+    # let the checker run
+    await Timer(2000, unit="ns")
+    errors = await bench.read(ERRORS)
+    status = await bench.status()
+    bench.check(f"{label}: checker locked with no errors", status["lock"] == 1 and errors == 0,
+                f"lock {status['lock']}, errors {errors}")
+    return result
+
+
+# Reset
+
+@cocotb.test()
+async def reset_outputs(dut):
+    bench = Bench(dut, spec_lane(), "reset")
+    await bench.start(run_lane=False)
+    for _ in range(10):
+        await RisingEdge(dut.refclk)
+    unknown = 0
+    for name in ("controls", "reg_read_data", "rx_word", "rx_word_clk"):
+        text = str(getattr(dut, name).value).lower()
+        count = sum(text.count(letter) for letter in "xzuw-")
+        unknown += count
+        bench.log(f"{name}: {count} unknown bits")
+    bench.figures["reset_unknown_bits"] = unknown
+    bench.check("no output bit X or Z after reset", unknown == 0, f"{unknown} bits")
+    bench.save()
+
+
+# Register block
+
+@cocotb.test()
+async def bad_register_access(dut):
+    bench = Bench(dut, spec_lane(), "registers")
+    await bench.start(run_lane=False)
+    writable = {CONTROL: 0, OVERRIDE: 0, SEARCH: 0x00200100, TIMING: TIMING_DEFAULT, SELECT: 0}
+    for address, value in writable.items():
+        read = await bench.read(address)
+        bench.check(f"reset value of register {address}", read == value, f"{read:#x}")
+
+    async def unchanged(label):
+        for address, value in writable.items():
+            read = await bench.read(address)
+            if read != value:
+                bench.check(f"{label}: register {address} unchanged", False, f"{read:#x}")
+                return
+        bench.check(f"{label}: every register unchanged", True)
+
+    # unknown address
+    await bench.write(0x1F, 0xFFFFFFFF)
+    bench.check("write to unknown address sets the error bit", await bench.read(BUS) == 1)
+    await unchanged("unknown address")
+    await bench.write(BUS, 1)
+    bench.check("error bit clears", await bench.read(BUS) == 0)
+
+    # read-only register
+    status = await bench.read(STATUS)
+    await bench.write(STATUS, 0xFFFFFFFF)
+    bench.check("write to a status register sets the error bit", await bench.read(BUS) == 1)
+    bench.check("status unchanged", await bench.read(STATUS) == status)
+    await unchanged("read-only address")
+    await bench.write(BUS, 1)
+
+    # unknown read
+    await bench.read(0x0D)
+    bench.check("read of unknown address sets the error bit", await bench.read(BUS) == 1)
+    await bench.write(BUS, 1)
+
+    # a good write
+    await bench.write(SEARCH, 0x00080105)
+    bench.check("good write lands", await bench.read(SEARCH) == 0x00080105)
+    bench.check("good write leaves the error bit clear", await bench.read(BUS) == 0)
+    bench.save()
+
+
+# Offset calibration
+
+async def calibrate(bench, offsets, label, limit_us=400):
+    await bench.write(CONTROL, 1)
+    state = await bench.wait_for_state(["COARSE", "SWEEP", "WALK", "ALIGN", "DONE", "FAIL"], limit_us)
+    bench.check(f"{label}: calibration ends and training goes on",
+                state is not None and state != STATE["FAIL"], STATES[state] if state is not None else "none")
+    trims = await bench.trims()
+    status = await bench.status()
+    residual = [1e3 * (offset + trim * lane_model.TRIM_STEP) for offset, trim in zip(offsets, trims)]
+    bench.log(f"{label}: trims {trims}, residual offsets {np.round(residual, 2).tolist()} mV, "
+              f"exhausted {status['exhausted']:05b}")
+    return trims, residual, status
+
+
+@cocotb.test()
+async def calibration_same_sign(dut):
+    offsets = (10e-3, 10e-3, -10e-3, -10e-3, 0.0)
+    bench = Bench(dut, spec_lane(offsets=offsets, seed=7), "calibration_same_sign")
+    await bench.start()
+    _, residual, status = await calibrate(bench, offsets, "same-sign offsets")
+    for sampler, value in enumerate(residual):
+        bench.check(f"sampler {sampler} within one trim step", abs(value) <= 1.0, f"{value:.2f} mV")
+    bench.check("no exhausted flag", status["exhausted"] == 0, f"{status['exhausted']:05b}")
+    bench.save()
+
+
+@cocotb.test()
+async def calibration_live_data(dut):
+    offsets = (7e-3, -12e-3, 3e-3, -5e-3, 9e-3)
+    lane = channel_lane(offsets=offsets, residual=1e-3, seed=8)
+    bench = Bench(dut, lane, "calibration_live_data")
+    await bench.start()
+    _, residual, status = await calibrate(bench, offsets, "live data, 1 mV residual")
+    for sampler, value in enumerate(residual):
+        bench.check(f"sampler {sampler} within one trim step", abs(value) <= 1.0, f"{value:.2f} mV")
+    bench.check("no exhausted flag", status["exhausted"] == 0, f"{status['exhausted']:05b}")
+    bench.save()
+
+
+@cocotb.test()
+async def calibration_beyond_range(dut):
+    offsets = (0.0, 0.0, 0.0, 45e-3, 0.0)
+    bench = Bench(dut, spec_lane(offsets=offsets, seed=9), "calibration_beyond_range")
+    await bench.start()
+    trims, _, status = await calibrate(bench, offsets, "45 mV on odd -h")
+    flagged = (status["exhausted"] >> 3) & 1
+    bench.figures["cal_exhausted_flagged"] = flagged
+    bench.check("exhausted flag raised on odd -h", flagged == 1, f"{status['exhausted']:05b}")
+    bench.check("no other flag", status["exhausted"] & ~0b01000 == 0, f"{status['exhausted']:05b}")
+    bench.check("trim held at its end", trims[3] == -32, str(trims[3]))
+    bench.save()
+
+
+# Phase search
+
+@cocotb.test()
+async def training_spec_pulse(dut):
+    bench = Bench(dut, spec_lane(seed=11), "training_spec_pulse")
+    await bench.start()
+    state = await bench.train(1500)
+    await check_training(bench, state, "specification pulse")
+    bench.save()
+
+
+@cocotb.test()
+async def training_from_crossing(dut):
+    lane = spec_lane(seed=12)
+    bench = Bench(dut, lane, "training_from_crossing")
+    await bench.start()
+    start = crossing_code(lane)
+
+    # the eye at the start code is closed while h is still zero
+    instant = lane.t_code[start]
+    _, decisions = model.simulate_bits(lane.p, lane.t, instant, lane.ui, lane.bits, 0.0, periodic=True)
+    closed = min(np.count_nonzero(decisions != np.roll(lane.bits, lag)) for lag in range(-8, 9))
+    bench.log(f"start code {start} on the eye crossing, {closed} of 127 bits wrong with h = 0")
+    bench.check("eye closed at the start code with h = 0", closed > 0, f"{closed} errors")
+
+    state = await bench.train(1500, search=0x00200100 | start)
+    await check_training(bench, state, "start on the crossing")
+    bench.save()
+
+
+@cocotb.test()
+async def cursors_known_answer(dut):
+    lane = spec_lane(noise=0.0, jitter=0.0, seed=13)
+    bench = Bench(dut, lane, "cursors_known_answer")
+    await bench.start()
+
+    # full monitor resolution, two codes either side
+    state = await bench.train(1500, search=0x00020000)
+    bench.check("training reaches DONE", state == STATE["DONE"], STATES[state] if state is not None else "none")
+    if state == STATE["DONE"]:
+        result = await bench.result()
+        measured = {}
+        for index, lag in enumerate(lane_model.TRAINING_CURSORS):
+            await bench.write(SELECT, index)
+            measured[lag] = signed(await bench.read(CURSOR)) * CURSOR_UNIT
+
+        # Lag 0 is the bit that the data samplers decided where the coarse
+        # scan locked the reference, which the sweep then held.
+        offset = (result["code"] - result["coarse"] + 32) % 64 - 32
+        instant = lane.instant()
+        coarse = instant - offset * 2 * lane.ui / lane_model.CODES
+        lags = np.arange(-8, 9)
+        lag = int(lags[np.argmax(np.interp(coarse + lags * lane.ui, lane.t, lane.p))])
+        own = model.cursors(lane.p, lane.t, instant + lag * lane.ui, lane.ui, lane_model.TRAINING_CURSORS)
+        worst = max(abs(measured[n] - own[n]) for n in own)
+        for n in lane_model.TRAINING_CURSORS:
+            error = measured[n] - own[n]
+            bench.log(f"r{n}: measured {1e3 * measured[n]:.2f} mV, pulse {1e3 * own[n]:.2f} mV")
+            bench.check(f"r{n} within one monitor step", abs(error) <= lane_model.MONITOR_STEP,
+                        f"{1e3 * error:+.2f} mV")
+        bench.figures["cursor_error_mv"] = 1e3 * worst
+    bench.save()
+
+
+# Idle and wake
+
+async def idle_and_wake(bench, drift, label):
+    lane = bench.lane
+    before = await bench.status()
+    result = await bench.result()
+    await bench.write(CONTROL, 2)
+    state = await bench.wait_for_state(["SLEEP"], 20)
+    bench.check(f"{label}: idle reaches SLEEP", state == STATE["SLEEP"])
+    controls = lane_model.Controls(int(bench.dut.controls.value))
+    bench.check(f"{label}: pd asserted", controls.pd == 1)
+
+    # rx_clk must stay stopped through idle
+    edges = 0
+    for _ in range(100):
+        await Timer(10, unit="ns")
+        edges += int(lane.running)
+    bench.check(f"{label}: rx_clk stopped while idle", edges == 0, f"{edges} polls running")
+    await bench.wait_for_state(["SLEEP"], 1)
+    sleeping = await bench.result()
+    bench.check(f"{label}: codes kept through idle", sleeping["code"] == result["code"]
+                and sleeping["tap"] == result["tap"])
+
+    lane.set_drift(drift)
+    lane.log.clear()
+    await bench.write(CONTROL, 0)
+    state = await bench.wait_for_state(["DONE", "FAIL"], 200, poll_ns=200)
+    bench.check(f"{label}: wake returns to DONE", state == STATE["DONE"],
+                STATES[state] if state is not None else "none")
+    await Timer(1000, unit="ns")
+
+    # words from pd release until the last word with a wrong bit
+    release = lane.powered_at
+    bad = [time for time, errors in lane.log if errors]
+    first = lane.log[0][0] if lane.log else math.inf
+    last = max(bad) + RX_CLK_NS * 1e-9 if bad else first
+    words = math.ceil((last - release) / (WORD_NS * 1e-9)) if release is not None else 10 ** 6
+    bench.log(f"{label}: lane error-free {words} words after pd release, "
+              f"{len(bad)} rx_clk words with errors")
+    after = await bench.status()
+    retrains = (after["trains"] - before["trains"]) % 16
+    bench.check(f"{label}: no full training after wake", retrains == 0, str(retrains))
+    await check_training(bench, state, label)
+    return words, retrains
+
+
+@cocotb.test()
+async def training_channel_idle_wake(dut):
+    lane = channel_lane(seed=14)
+    bench = Bench(dut, lane, "training_channel_idle_wake")
+    await bench.start()
+    state = await bench.train(1500)
+    result = await check_training(bench, state, "channel pulse")
+    words, retrains = [], []
+    if result is not None:
+        for drift, label in ((0.05 * lane.ui, "wake after +0.05 UI drift"), (0.0, "wake after -0.05 UI drift")):
+            count, again = await idle_and_wake(bench, drift, label)
+            words.append(count)
+            retrains.append(again)
+    bench.figures["wake_words"] = max(words) if words else 10 ** 6
+    bench.figures["wake_retrains"] = sum(retrains) if retrains else 10 ** 6
+    bench.save()
+
+
+@cocotb.test()
+async def divider_never_starts(dut):
+    lane = spec_lane(seed=15)
+    lane.divider_dead = True
+    bench = Bench(dut, lane, "divider_never_starts")
+    await bench.start()
+    await bench.write(TIMING, 0x00400408)
+    await bench.write(CONTROL, 1)
+    state = await bench.wait_for_state(["FAIL", "DONE"], 100)
+    timeouts = await bench.read(TIMEOUTS)
+    bench.check("sequencer stops in FAIL", state == STATE["FAIL"], STATES[state] if state is not None else "none")
+    bench.check("clock-check time-out bit set alone", timeouts == 1 << (STATE["CLKCHK"] - 1), f"{timeouts:09b}")
+    bench.save()
+
+
+# Time-outs
+
+@cocotb.test()
+async def timeout_every_state(dut):
+    lane = spec_lane(seed=16)
+    bench = Bench(dut, lane, "timeouts")
+    await bench.start()
+    sequencer = dut.u_logic.u_sequencer
+
+    for name in STATES[1:10]:
+        target = STATE[name]
+        await bench.reset()
+        lane.set_drift(0.0)
+
+        # Write a zero time-out limit as the state is entered, so that only
+        # this state can expire.
+        async def arm():
+            while int(sequencer.state.value) != target:
+                await RisingEdge(dut.refclk)
+            await bench.write(TIMING, 0x00000408)
+
+        watcher = cocotb.start_soon(arm())
+        await bench.write(SEARCH, 0x00020300)
+        await bench.write(CONTROL, 1)
+        if name == "WAKE":
+            state = await bench.wait_for_state(["DONE", "FAIL"], 300)
+            if state == STATE["DONE"]:
+                await bench.write(CONTROL, 2)
+                await bench.wait_for_state(["SLEEP"], 20)
+                await bench.write(CONTROL, 0)
+        state = await bench.wait_for_state(["FAIL"], 300)
+        watcher.cancel()
+        timeouts = await bench.read(TIMEOUTS)
+        bench.check(f"time-out in {name} sets its own bit", state == STATE["FAIL"] and timeouts == 1 << (target - 1),
+                    f"{timeouts:09b}")
+    bench.save()

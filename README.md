@@ -18,49 +18,100 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/lane.sp` join
 
 ## Results
 
-The figures below are the first cut's. Every transistor figure is from the schematic with estimated wire loads (no block is drawn yet) and names the run that made it. The whole transistor lane does not run yet. The lane bench measures the pulse responses at every corner and then stops, because ngspice finds no operating point for its clock-instant deck or for the whole lane, so the lane's PRBS, eye, energy, agreement and model-opening rows are still open and listed in `signoff/pending`.
+The transistor lane carries PRBS7 from the bench driver through the channel to the 64-bit word without error at the typical corner. Every transistor figure below is from the schematic with estimated wire loads, because no block is drawn yet. Model figures are estimates at 1e-12 with 0.5 ps rms random jitter and 2 mV rms input noise. The runs are named by the command that made them. "CI" is `signoff run signoff/lane.toml` in `.ci/run`, and "lane-corners" is `make lane-corners` on the same tree.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 errors, 16 Gb/s at tt | not run yet | 0 | transistors | `signoff run signoff/lane.toml`, bench `lane` (pending) |
-| Interpolator, backward steps over 64 codes | 0 at every corner | 0 | transistors | `signoff run signoff/lane.toml`, bench `interp`, CI run of commit 8b7110a |
-| Interpolator INL at 8 GHz | 2.98 to 9.10 deg over corners (worst ff_cold) | 15 deg | transistors | `signoff run signoff/lane.toml`, bench `interp`, CI run of commit 8b7110a |
-| CTLE output under cal_short, 800 mVppd PRBS7 at the pads | 0.027 to 0.085 mV over corners (worst ss_hot) | 1 mV (project row) | transistors | `signoff run signoff/lane.toml`, bench `ctle`, CI run of commit 8b7110a |
-| CTLE peaking at 8 GHz | 7.9 dB at tt | 6 to 9 dB (budget) | transistors | `signoff sim signoff/lane.toml ctle --corner tt` |
-| Channel loss at 8 GHz | 14.0 dB | 14 dB | channel model | `python3 benches/channel.py` (run by `tests/test_channel.py`) |
-| Channel pulse against FFT of S21 | 0.004% of peak | | channel model | `python3 benches/channel.py` |
-| E of the Gaussian pulse, centre and 0.5 T early | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | model | `python3 -m pytest tests/test_model.py` |
-| BER at Q = 5.99781 | 9.99982e-10 | 1e-9 | model | `python3 -m pytest tests/test_model.py` |
-| 6 dB bandwidth of a Gaussian of sigma alpha T | 0.18739/(alpha T) | 0.1874/(alpha T) | model | `python3 -m pytest tests/test_model.py` |
+| PRBS7 bits in error at 16 Gb/s, tt | 0 of 128 compared | 0, 127 bits or more | transistors | `signoff sim signoff/lane.toml lane --corner tt` |
+| Errors at the second-best word alignment, tt | 64 | | transistors | same run |
+| Eye height at the sampler input, trained phase, against ±h, tt | 364 mV | 60 mV at the slow corners (after extraction) | transistors | same run |
+| Eye width at the sampler input, tt | 0.897 UI | | transistors | same run |
+| Model against transistors, eye height and width, tt | 0.8% and 1.7% | 20% | model and transistors | same run |
+| Energy at 16 Gb/s, tt | 8.18 pJ/bit (VCC 51.5 mA, VDD 1.87 mA) | 10 pJ/bit | transistors | same run |
+| DR5 capture margins at the first demux latch, tt | 49 ps early, 73 ps late | | transistors | same run |
+| Offset of the model's sampling instant from the transistors', tt | 2.4 ps | | model and transistors | same run |
+| Bias settled (vbn within 1%) before the first compared bit, tt | 11.7 ns against 15.0 ns | | transistors | same run |
+| Pads' mean differential voltage over one PRBS7 period, tt | 2.1 mV | 5 mV | transistors | same run |
+| Horizontal opening at 16 Gb/s | 0.736 to 0.774 UI over the corners | 0.25 UI (stretch 0.35) | model | `benches/lane.py` model stage at each corner, this tree |
+| Horizontal opening at 8 Gb/s | 0.850 to 0.880 UI over the corners | 0.35 UI | model | same runs |
+| Trained phase ahead of the pulse peak | 0.04 to 0.10 UI | | model | same runs |
+| Sampler offset after trim, 20 mismatch samples | 0.5 to 1.25 mV, but 11.0 mV on 1 sample at ss_hot | 8 mV | transistors | `signoff sim` of bench `sampler` at each corner |
+| Sampler offset before trim, worst of 20 samples | 23.75 to 38.75 mV | reported | transistors | same runs |
+| Sampler clock to output | 7.8 to 15.5 ps | 25 ps | transistors | same runs |
+| DFE loop, sampler clock to the other stream's mux output | 25.5 to 42.1 ps (ss_hot) | 55 ps | transistors | `benches/dfe_tb.sp` at each corner |
+| Interpolator, backward steps over 64 codes | 0 at every corner | 0 | transistors | bench `interp` at each corner |
+| Interpolator INL at 8 GHz | 3.96 to 8.72 deg (worst ff_cold) | 15 deg | transistors | same runs |
+| Interpolator INL at 4 GHz | 4.43 to 11.18 deg | reported | transistors | same runs |
+| Sampler clock duty-cycle error | 0.02 to 0.94 ps | 2 ps | transistors | same runs |
+| Every tail within 1% after pd release | 9.6 to 14.9 ns | 20 ns | transistors | bench `bias` at each corner |
+| Unit tail at 0.3 V and 1.0 V of drain | 90.8 to 109.1 uA | 90 to 110 uA | transistors | same runs |
+| CTLE output under cal_short with 800 mVppd PRBS7 at the pads | 0.029 to 0.082 mV (worst ss_hot) | 1 mV (project row) | transistors | bench `ctle` at each corner |
+| CTLE peaking at 8 GHz | 7.2 to 8.3 dB | 6 to 9 dB (budget) | transistors | same runs |
+| Forced select-mux swing over its own swing | 1.004 to 1.007 | 0.95 | transistors | bench `selforce` at each corner |
+| Select override takeover | 0.36 to 0.77 ns | 3 ns | transistors | same runs |
+| rx_logic self-checking bench | 0 failures, exhausted flag raised, 0 unknown bits after reset | 0, 1, 0 | logic and model | bench `logic` |
+| Words after wake until error-free, after a 0.05 UI drift | 6, with no retraining | 32 | logic and model | same run |
+| Channel loss at 8 GHz | 14.0 dB | 14 dB | channel model | `tests/test_channel.py` |
+| E of the Gaussian pulse, centre and 0.5 T early, over r−3 to r7 | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | model | `tests/test_model.py` |
+
+The other corners of the transistor lane run under `make lane-corners`, because each takes about 35 CPU-minutes and CI cannot hold four of them. At ff_cold the lane made 0 errors in 128 bits, with an eye height of 360 mV, 8.75 pJ/bit and the model within 2.1% on height and 1.0% on width. At ss_hot and ss_cold the whole deck ran, but rx_clk never ran after the divider reset, so no word was captured. That failure is open, and every row that the other corners bind is listed in `signoff/pending`.
+
+![Model eye](doc/img/eye_tt.png) ![Model bathtub](doc/img/bathtub_tt.png)
+
+The eye and bathtub are drawn by `benches/plots.py` from the `model.npz` that the lane bench writes in its run folder, here from the tt run named above.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the build machine. Only a last line of SIGNOFF PASS is signed off. Until every row is met the run ends SIGNOFF OPEN, and every row that is not met yet, with every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
-`signoff/lane.toml` holds the lane's configuration. It includes `signoff/lane.limits.toml`, an unchanged copy of the locked limits.
+`signoff/lane.toml` holds the lane's configuration. It includes `signoff/lane.limits.toml`, an unchanged copy of the locked limits, and adds the project's own rows for the CTLE, bias, interpolator, sampler and select override.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine with the PDK, ngspice and signoff installed:
+Two commands do all the set-up on a fresh machine with the PDK, ngspice, Yosys, Icarus and signoff installed:
 
 ```
 make lane    # the transistor lane at the typical corner
 make test    # unit tests, then signoff run on signoff/lane.toml
 ```
 
-`make lane` installs the Python packages that the benches import, characterises the blocks at tt, trains the model, runs the transistor lane and prints every figure. `make test` is the command that CI runs.
+`make lane` installs the Python packages that the benches import, characterises the blocks at tt, trains the model, runs the transistor lane and prints every figure. `make test` is the command that CI runs. `make lane-corners` runs the transistor lane at all four corners, one ngspice thread each.
 
 ## Benches
 
 | Bench | What it runs |
 |---|---|
-| `benches/lane.py` | The `lane` and `model` benches of the configuration. It measures the pulse response from pad to sampler input, the sampling instant of every interpolator code, the sampler aperture and the tap DAC step at the corner, trains the model, and then runs the whole transistor deck with PRBS7 through the channel. |
+| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. One front-end deck records a positive and a negative one-UI pulse at the sampler input and steps the interpolator through its 64 codes. A sampler deck finds the decision instant against the clock and the tap DAC step. The model then trains on them, and the lane bench runs the whole transistor deck with PRBS7 through the channel, aligns the words at every PRBS7 offset and compares them with the bits sent. |
+| `benches/bias.py` | The bias with every vbn gate of the lane as its load, read from the netlists, from power-up and from pd release. |
+| `benches/interp_tb.sp` | 64 codes at 8 GHz and at 4 GHz, each in one transient, with a real divider on the clock across every quadrant boundary. |
+| `benches/sampler_tb.sp` | One data sampler over mismatch, with its trim search in the deck. |
+| `benches/selforce_tb.sp` | The select override against the live select, and its state after power-up. |
+| `benches/ctle_tb.sp` | CTLE gain, peaking, linearity and the residual under cal_short. |
+| `benches/logic.py` | Yosys synthesis of `rtl/` for sg13g2_stdcell, then the cocotb cases on Icarus against the lane model. |
 | `benches/channel.py` | Loss of the channel at 8 GHz, and its pulse response against an FFT of its S21. `--plot` redraws `doc/img/channel_loss.png`. |
-| `benches/*_tb.sp` | Block testbenches, plain ngspice decks at tt. |
+| `benches/*_tb.sp` | The other block testbenches, plain ngspice decks. |
 
 ## Training codes
 
-The logic that trains the lane (rx_logic) is not built yet. Until it lands, the interpolator code and tap threshold that the transistor lane uses come from the model's search in Python (`tacklane/model.py`, `train`), which follows the architecture's training method on the pulse response and sampling instants measured at the same corner.
+rx_logic (`rtl/`) trains the lane against the model in the logic bench. The transistor lane bench does not run the logic yet. Its interpolator code and tap threshold come from the model's search in Python (`tacklane/model.py`, `train`), which follows the same training method on the pulse response and sampling instants measured at the same corner.
+
+The register block of rx_logic sits on a small parallel bus clocked by REFCLK.
+
+| Address | Register | Bits | Access |
+|---|---|---|---|
+| 0x00 | CONTROL | [0] start (reads 0), [1] idle, [2] rate | rw |
+| 0x01 | OVERRIDE | [0] force code, [1] force tap, [13:8] code, [22:16] tap, applied while idle, done or failed | rw |
+| 0x02 | SEARCH | [5:0] start code, [9:8] sweep step of 2^n DAC steps, [21:16] span | rw |
+| 0x03 | TIMING | [7:0] bias wait, [15:8] div_rst length (REFCLK cycles), [31:16] time-out per state (16 cycles) | rw |
+| 0x04 | STATUS | [3:0] state, [5] trained, [6] checker lock, [7] no eye found, [16:12] exhausted per sampler, [31:28] trainings started | ro |
+| 0x05 | TIMEOUTS | [8:0] BIAS, DIVRST, CLKCHK, CAL, COARSE, SWEEP, WALK, ALIGN, WAKE | ro |
+| 0x06 | RESULT | [5:0] trained code, [14:8] h code, [21:16] coarse code | ro |
+| 0x07 | EYE | E of the kept code, signed | ro |
+| 0x08 | ERRORS | [15:0] checker errors since lock, saturating | ro |
+| 0x09 | CURSOR | the selected cursor of the kept code | ro |
+| 0x0A | SELECT | [3:0] lag, 0 for r−3 to 10 for r7 | rw |
+| 0x0B | TRIM | [29:0] five signed 6-bit trims | ro |
+| 0x0C | BUS | [0] bad access, write 1 to clear | rw1c |
 
 ## Layout of the repository
 
@@ -69,7 +120,8 @@ The logic that trains the lane (rx_logic) is not built yet. Until it lands, the 
 | `ip/` | The lane's subcircuits, one block a file |
 | `channel/` | Line-card channel and bench driver |
 | `benches/` | Testbenches and the lane bench |
-| `tacklane/` | Python model and measurement code |
-| `tests/` | Unit tests (`tests/cases/` for inputs the project writes) |
+| `rtl/` | rx_logic, one SystemVerilog module a file |
+| `tacklane/` | Python model, lane model for cocotb and measurement code |
+| `tests/` | Unit tests, the cocotb cases of the logic bench and the planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
 | `doc/` | Design review, design failures and plots |
