@@ -18,11 +18,11 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/lane.sp` join
 
 ## Results
 
-The transistor lane carries PRBS7 from the bench driver through the channel to the 64-bit word without error at the typical corner. Every transistor figure below is from the schematic with estimated wire loads, because no block is drawn yet. Model figures are estimates at 1e-12 with 0.5 ps rms random jitter and 2 mV rms input noise. The runs are named by the command that made them. "CI" is `signoff run signoff/lane.toml` in `.ci/run`, and "lane-corners" is `make lane-corners` on the same tree.
+The transistor lane carries PRBS7 from the bench driver through the channel to the 64-bit word without error at the typical corner. Every transistor figure below is from the schematic with estimated wire loads, because no block is drawn yet. Model figures are estimates at 1e-12 with 0.5 ps rms random jitter and 2 mV rms input noise. Every figure with a bench name comes from `signoff run signoff/lane.toml` in `.ci/run` on a clean clone of commit b1464cc (SIGNOFF OPEN, 48 minutes on 8 cores, 235 CPU-minutes). The ff_cold lane figures come from the same lane bench run outside CI with every corner allowed, as `make lane-corners` does.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 bits in error at 16 Gb/s, tt | 0 of 128 compared | 0, 127 bits or more | transistors | `signoff sim signoff/lane.toml lane --corner tt` |
+| PRBS7 bits in error at 16 Gb/s, tt | 0 of 128 compared | 0, 127 bits or more | transistors | bench `lane`, CI |
 | Errors at the second-best word alignment, tt | 64 | | transistors | same run |
 | Eye height at the sampler input, trained phase, against ±h, tt | 364 mV | 60 mV at the slow corners (after extraction) | transistors | same run |
 | Eye width at the sampler input, tt | 0.897 UI | | transistors | same run |
@@ -32,33 +32,33 @@ The transistor lane carries PRBS7 from the bench driver through the channel to t
 | Offset of the model's sampling instant from the transistors', tt | 2.4 ps | | model and transistors | same run |
 | Bias settled (vbn within 1%) before the first compared bit, tt | 11.7 ns against 15.0 ns | | transistors | same run |
 | Pads' mean differential voltage over one PRBS7 period, tt | 2.1 mV | 5 mV | transistors | same run |
-| Horizontal opening at 16 Gb/s | 0.736 to 0.774 UI over the corners | 0.25 UI (stretch 0.35) | model | `benches/lane.py` model stage at each corner, this tree |
+| Horizontal opening at 16 Gb/s | 0.736 to 0.774 UI over the corners | 0.25 UI (stretch 0.35) | model | bench `model` at each corner, CI |
 | Horizontal opening at 8 Gb/s | 0.850 to 0.880 UI over the corners | 0.35 UI | model | same runs |
 | Trained phase ahead of the pulse peak | 0.04 to 0.10 UI | | model | same runs |
-| Sampler offset after trim, 20 mismatch samples | 0.5 to 1.25 mV, but 11.0 mV on 1 sample at ss_hot | 8 mV | transistors | `signoff sim` of bench `sampler` at each corner |
+| Sampler offset after trim, 20 mismatch samples | 0.5 to 1.25 mV, but 11.0 mV on 1 sample at ss_hot | 8 mV | transistors | bench `sampler` at each corner, CI |
 | Sampler offset before trim, worst of 20 samples | 23.75 to 38.75 mV | reported | transistors | same runs |
-| Sampler clock to output | 7.8 to 15.5 ps | 25 ps | transistors | same runs |
-| DFE loop, sampler clock to the other stream's mux output | 25.5 to 42.1 ps (ss_hot) | 55 ps | transistors | `benches/dfe_tb.sp` at each corner |
-| Interpolator, backward steps over 64 codes | 0 at every corner | 0 | transistors | bench `interp` at each corner |
-| Interpolator INL at 8 GHz | 3.96 to 8.72 deg (worst ff_cold) | 15 deg | transistors | same runs |
-| Interpolator INL at 4 GHz | 4.43 to 11.18 deg | reported | transistors | same runs |
-| Sampler clock duty-cycle error | 0.02 to 0.94 ps | 2 ps | transistors | same runs |
-| Every tail within 1% after pd release | 9.6 to 14.9 ns | 20 ns | transistors | bench `bias` at each corner |
+| Sampler clock to output | 7.1 to 15.5 ps | 25 ps | transistors | same runs |
+| DFE loop, sampler clock to the other stream's mux output | 25.5 to 42.1 ps (ss_hot) | 55 ps | transistors | `benches/dfe_tb.sp` at each corner, outside CI on this tree |
+| Interpolator, backward steps over 64 codes | 0 at every corner | 0 | transistors | bench `interp` at each corner, CI |
+| Interpolator INL at 8 GHz | 3.85 to 8.71 deg (worst ff_cold) | 15 deg | transistors | same runs |
+| Interpolator INL at 4 GHz | 4.43 to 11.17 deg | reported | transistors | same runs |
+| Sampler clock duty-cycle error | 0.09 to 0.91 ps | 2 ps | transistors | same runs |
+| Every tail within 1% after pd release | 9.6 to 14.9 ns | 20 ns | transistors | bench `bias` at each corner, CI |
 | Unit tail at 0.3 V and 1.0 V of drain | 90.8 to 109.1 uA | 90 to 110 uA | transistors | same runs |
-| CTLE output under cal_short with 800 mVppd PRBS7 at the pads | 0.029 to 0.082 mV (worst ss_hot) | 1 mV (project row) | transistors | bench `ctle` at each corner |
+| CTLE output under cal_short with 800 mVppd PRBS7 at the pads | 0.029 to 0.082 mV (worst ss_hot) | 1 mV (project row) | transistors | bench `ctle` at each corner, CI |
 | CTLE peaking at 8 GHz | 7.2 to 8.3 dB | 6 to 9 dB (budget) | transistors | same runs |
-| Forced select-mux swing over its own swing | 1.004 to 1.007 | 0.95 | transistors | bench `selforce` at each corner |
+| Forced select-mux swing over its own swing | 1.004 to 1.007 | 0.95 | transistors | bench `selforce` at each corner, CI |
 | Select override takeover | 0.36 to 0.77 ns | 3 ns | transistors | same runs |
-| rx_logic self-checking bench | 0 failures, exhausted flag raised, 0 unknown bits after reset | 0, 1, 0 | logic and model | bench `logic` |
+| rx_logic self-checking bench | 0 failures, exhausted flag raised, 0 unknown bits after reset | 0, 1, 0 | logic and model | bench `logic`, CI |
 | Words after wake until error-free, after a 0.05 UI drift | 6, with no retraining | 32 | logic and model | same run |
-| Channel loss at 8 GHz | 14.0 dB | 14 dB | channel model | `tests/test_channel.py` |
-| E of the Gaussian pulse, centre and 0.5 T early, over r−3 to r7 | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | model | `tests/test_model.py` |
+| Channel loss at 8 GHz | 14.0 dB | 14 dB | channel model | `tests/test_channel.py`, CI |
+| E of the Gaussian pulse, centre and 0.5 T early, over r−3 to r7 | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | model | `tests/test_model.py`, CI |
 
 The other corners of the transistor lane run under `make lane-corners`, because each takes about 35 CPU-minutes and CI cannot hold four of them. At ff_cold the lane made 0 errors in 128 bits, with an eye height of 360 mV, 8.75 pJ/bit and the model within 2.1% on height and 1.0% on width. At ss_hot and ss_cold the whole deck ran, but rx_clk never ran after the divider reset, so no word was captured. That failure is open, and every row that the other corners bind is listed in `signoff/pending`.
 
 ![Model eye](doc/img/eye_tt.png) ![Model bathtub](doc/img/bathtub_tt.png)
 
-The eye and bathtub are drawn by `benches/plots.py` from the `model.npz` that the lane bench writes in its run folder, here from the tt run named above.
+The eye and bathtub are drawn by `benches/plots.py` from the `model.npz` that the lane bench writes in its run folder, here from the tt lane bench run outside CI on this tree, whose model figures equal the CI run's.
 
 ## Sign-off
 
