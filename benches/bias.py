@@ -253,6 +253,17 @@ def settle_time(t, currents, start, stop):
     return last_out - start
 
 
+def vbn_settling(t, vbn, start, stop):
+    """Settling time of vbn itself, its largest rise above its final value and its swing over the last 40 ns."""
+    final = mean_over(t, vbn, stop - FINAL_SPAN, stop)
+    span = (t >= start) & (t < stop)
+    outside = np.nonzero(span & (np.abs(vbn - final) > SETTLE_BAND * abs(final)))[0]
+    settled = t[min(outside[-1] + 1, len(t) - 1)] - start if outside.size else 0.0
+    overshoot = max(0.0, float(np.max(vbn[span])) - final)
+    tail = (t >= stop - 4 * FINAL_SPAN) & (t < stop)
+    return settled, overshoot, float(np.ptp(vbn[tail]))
+
+
 def main():
     corner = Corner()
     log(f"corner {corner.name}: vcc {corner.vcc} V, vdd {corner.vdd} V")
@@ -294,6 +305,13 @@ def main():
         "icc_peak_ma": -1e3 * float(np.min(data["icc"])),
     }
     figures["iref_headroom_v"] = corner.vdd - figures["iref_pin_v"]
+
+    # vbn itself, which the lane deck waits for after power-up
+    powerup_vbn, powerup_rise, powerup_swing = vbn_settling(t, data["vbn"], 0.0, IDLE_START)
+    _, wake_rise, wake_swing = vbn_settling(t, data["vbn"], RELEASE, STOP)
+    figures["powerup_vbn_ns"] = 1e9 * powerup_vbn
+    figures["vbn_overshoot_mv"] = 1e3 * max(powerup_rise, wake_rise)
+    figures["vbn_ripple_uv"] = 1e6 * max(powerup_swing, wake_swing)
     powerup_unit = 1e6 * mean_over(t, tails["unit_0v3"], IDLE_START - FINAL_SPAN, IDLE_START)
     if abs(powerup_unit - figures["itail_ua_0v3"]) > 0.001 * figures["itail_ua_0v3"]:
         fail(f"the unit tail settles to {powerup_unit:.3f} uA after power-up and "

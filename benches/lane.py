@@ -2,6 +2,8 @@
 # Lane bench
 
 import argparse
+import hashlib
+import json
 import os
 import sys
 from pathlib import Path
@@ -11,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tacklane import bench, measure, model, prbs  # noqa: E402
+from tacklane import bench, measure, model, prbs, sampler_noise  # noqa: E402
 
 bench.NAME = "lane"
 
@@ -19,11 +21,16 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 20e-12
 STEP = 1e-12
-MAX_STEP = 5e-12
-# At 5 ps the trapezoidal steps let an npn13G2 thermal node run to NaN in the whole lane
-# ("temperature limiting function received NaN" and "timestep too small"), with either solver.
-LANE_MAX_STEP = 3e-12
+# At 5 ps the trapezoidal steps let an npn13G2 thermal node run to NaN ("temperature limiting
+# function received NaN" or "timestep too small") in the whole lane and in the front end, with
+# either solver, once the smooth clocks no longer cut the step.
+MAX_STEP = 3e-12
 SEED = 0x7F
+LOGIC_SEED = 1
+# input noise of the statistical eye, to which the sampler's own noise is added
+INPUT_NOISE = 2e-3
+# The monitor's DAC step is 2.5 mV against the tap's 2 mV, set by the two degeneration resistors.
+MONITOR_TAP_RATIO = 1.25
 
 # start-up from zero
 # The whole lane has no DC operating point, so every deck starts with uic from zero
@@ -149,18 +156,28 @@ def supply_lines(corner):
 
 
 def clock_pair(name, high, low, delay, period, positive, negative):
-    """Complementary clock sources about a ramped common mode, through 50 ohm."""
+    """Complementary clock sources about a ramped common mode, through 50 ohm.
+
+    Each side is a fundamental and a third harmonic of a sixth of its amplitude, which
+    flattens the top and gives 13 V/ns at the crossing for 300 mV of swing. ngspice cuts its
+    time step at every corner of a PULSE or PWL source, and trapezoid clocks set a third of
+    the whole lane's time steps. The rising crossing of the positive side lies at
+    delay + EDGE/2, where the trapezoid's did.
+    """
     middle, half = (high + low) / 2, (high - low) / 2
-    width = period / 2 - EDGE
-    return [
-        f"v{name}cm {name}cm 0 {ramp(middle)}",
-        f"v{name}p src_{name}p {name}cm pulse({-half:.4f} {half:.4f} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-        f"{width:.6e} {period:.6e})",
-        f"v{name}n src_{name}n {name}cm pulse({half:.4f} {-half:.4f} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-        f"{width:.6e} {period:.6e})",
-        f"r{name}p src_{name}p {positive} 50",
-        f"r{name}n src_{name}n {negative} 50",
-    ]
+    amplitude = half / (np.sqrt(3) / 2)
+    frequency = 1 / period
+    phase = -360 * frequency * (delay + EDGE / 2)
+    lines = [f"v{name}cm {name}cm 0 {ramp(middle)}"]
+    for side, sign, node in (("p", 1, positive), ("n", -1, negative)):
+        lines += [
+            f"v{name}{side}1 src_{name}{side} mid_{name}{side} "
+            f"sin(0 {sign * amplitude:.6f} {frequency:.6e} 0 0 {phase:.4f})",
+            f"v{name}{side}3 mid_{name}{side} {name}cm "
+            f"sin(0 {sign * amplitude / 6:.6f} {3 * frequency:.6e} 0 0 {3 * phase:.4f})",
+            f"r{name}{side} src_{name}{side} {node} 50",
+        ]
+    return lines
 
 
 def clock_sources(corner, period=PERIOD):
@@ -448,7 +465,7 @@ def sampler_stage(corner):
     ]
     lines += transient(stop, ["v(dp)", "v(dn)", "v(ckp)", "v(ckn)", "v(q)", "v(qb)", "v(vbn)"],
                        {"sampler.txt": ["v(dp)-v(dn)", "v(ckp)-v(ckn)", "v(q)-v(qb)", "v(vbn)"]},
-                       max_step=LANE_MAX_STEP)
+                       max_step=MAX_STEP)
     run_deck(corner, "sampler", lines)
     t, data = read_table(corner.folder / "sampler.txt", ["data", "clock", "q", "vbn"])
     if settle_time(t, data["vbn"], begin, stop)[0] >= begin:
@@ -514,7 +531,14 @@ def model_stage(corner):
     r = model.conditional_cursors(p16, t16, t_sample, UI, seed=SEED)
     tap_code = int(np.clip(round(r[1] / tap_step), 0, 127))
     h = tap_code * tap_step
-    opening_16g = model.opening_ui(p16, t16, model.phase_grid(t_sample, UI), UI, h)
+
+    # sampler noise at the trained tap, added to the input noise
+    try:
+        noise = sampler_noise.parse(run_deck(corner, "sampler_noise", sampler_noise.deck(corner, tap_code=tap_code)))
+    except ValueError as error:
+        fail(f"sampler noise: {error}")
+    sigma_v = float(np.hypot(INPUT_NOISE, noise.noise_rms))
+    opening_16g = model.opening_ui(p16, t16, model.phase_grid(t_sample, UI), UI, h, sigma_v=sigma_v)
 
     # 8 Gb/s: best phase by E over a fine grid, as the 4 GHz search would find it
     ui8 = 2 * UI
@@ -524,7 +548,7 @@ def model_stage(corner):
     t8_sample = grid8[int(np.argmax(scores))]
     r8 = model.conditional_cursors(p8, t8, t8_sample, ui8, seed=SEED)
     h8 = int(np.clip(round(r8[1] / tap_step), 0, 127)) * tap_step
-    opening_8g = model.opening_ui(p8, t8, model.phase_grid(t8_sample, ui8), ui8, h8)
+    opening_8g = model.opening_ui(p8, t8, model.phase_grid(t8_sample, ui8), ui8, h8, sigma_v=sigma_v)
 
     # keep what the plots need beside the run's own logs
     np.savez(corner.folder / "model.npz", t16=t16, p16=p16, t8=t8, p8=p8, instants=instants, table=table,
@@ -542,13 +566,71 @@ def model_stage(corner):
         "trained_e_mv": 1e3 * criterion,
         "trained_phase_ui": (t_sample - peak) / UI,
         "duty_error_ps": 1e12 * float(np.mean((odd - even) % PERIOD) - UI),
+        "sampler_gain": noise.gain,
+        "sampler_noise_mv": 1e3 * noise.noise_rms,
+        "eye_noise_mv": 1e3 * sigma_v,
         "opening_16g_ui": opening_16g,
         "opening_8g_ui": opening_8g,
         "e_8g_mv": 1e3 * float(max(scores)),
         "eye_cursors": int(model.cursor_indices(t16, t_sample, UI).size - 1),
     })
     return figures, {"p": p16, "t": t16, "code": code, "tap_code": tap_code, "h": h,
-                     "t_sample": t_sample, "aperture": aperture, "table": table}
+                     "t_sample": t_sample, "aperture": aperture, "table": table, "instants": instants,
+                     "peak": peak, "tap_step": tap_step, "offset": -threshold0}
+
+
+# Codes from the logic
+
+def logic_stage(corner, trained):
+    """Train this corner's lane model with rx_logic on Icarus and take its codes for the lane deck.
+
+    The training is kept in the run's deck store under a hash of everything it reads, so a
+    planted fault that leaves the logic and the model alone does not train again.
+    """
+    from tacklane import logic_train
+
+    monitor_step = MONITOR_TAP_RATIO * trained["tap_step"]
+    digest = hashlib.sha256((corner.folder / "model.npz").read_bytes())
+    digest.update(repr((trained["tap_step"], trained["offset"], monitor_step, LOGIC_SEED)).encode())
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "tests" / "logic").glob("*.*"))
+    sources += [ROOT / "tacklane" / name for name in ("lane_model.py", "logic_train.py", "model.py", "measure.py", "prbs.py")]
+    for path in sources:
+        digest.update(path.name.encode() + path.read_bytes())
+    store = bench.deck_store(corner.folder)
+    kept = store / f"logic-{digest.hexdigest()[:24]}.json" if store else None
+    if kept and kept.is_file():
+        result = json.loads(kept.read_text())
+        log(f"logic training taken from the deck store ({kept.name}), where the same training ran")
+    else:
+        try:
+            result = logic_train.train_with_logic(corner.folder / "model.npz", corner.folder / "logic",
+                                                  trained["tap_step"], offset=trained["offset"], seed=LOGIC_SEED,
+                                                  monitor_step=monitor_step)
+        except logic_train.TrainingError as error:
+            fail(f"rx_logic did not train the lane: {error}")
+        log(f"rx_logic trained the lane model in {result['cpu_s']:.0f} CPU-s")
+        if kept:
+            store.mkdir(exist_ok=True)
+            kept.write_text(json.dumps(result, default=plain_number))
+
+    code, tap_code, trims = int(result["lane_code"]), int(result["tap_code"]), [int(v) for v in result["trims"]]
+    if any(abs(trim) > 31 for trim in trims):
+        fail(f"a trim of the logic lies beyond the 5-bit magnitude: {trims}")
+    instant = trained["instants"][code]
+    chosen = {**trained, "code": code, "tap_code": tap_code, "h": tap_code * trained["tap_step"], "trims": trims,
+              "t_sample": instant + UI * round((trained["peak"] - instant) / UI)}
+    figures = {"logic_code": code, "logic_tap_code": tap_code, "logic_e_mv": 1e3 * result["eye"],
+               "logic_code_from_python": (code - trained["code"] + 16) % 32 - 16}
+    figures.update({f"logic_trim_{k}": trim for k, trim in enumerate(trims)})
+    return figures, chosen
+
+
+def plain_number(value):
+    if isinstance(value, np.integer):
+        return int(value)
+    if isinstance(value, np.floating):
+        return float(value)
+    raise TypeError(f"{type(value).__name__} cannot be stored")
 
 
 # Transistor lane
@@ -581,24 +663,26 @@ def lane_instance():
     return lines
 
 
-def lane_levels(corner, code, tap_code):
+def lane_levels(corner, code, tap_code, trims):
     levels = interp_code_levels(code, corner.vdd)
     for stream in ("even", "odd"):
         levels.update(code_levels(f"tap_{stream}", tap_code, 7, corner.vdd))
-    for sampler in range(5):
-        levels.update({f"ofs{sampler}_{bit}": 0.0 for bit in range(6)})
+
+    # A positive trim of the logic adds to the input and lowers the threshold, as the sign pin does when high.
+    for sampler, trim in enumerate(trims):
+        levels.update(code_levels(f"ofs{sampler}_", -trim, 5, corner.vdd, sign=f"ofs{sampler}_5"))
     levels.update(code_levels("mon_th", 0, 7, corner.vdd, sign="mon_th7"))
     levels.update({"sel_force0": 0.0, "sel_force1": 0.0, "sel_value0": 0.0, "sel_value1": 0.0,
                    "cal_short": 0.0, "pd": 0.0, "rate": 0.0})
     return levels
 
 
-def lane_deck(corner, bits, code, tap_code):
+def lane_deck(corner, bits, code, tap_code, trims):
     stop = FIRST_BIT + len(bits) * UI
     lines = corner.preamble("transistor lane, PRBS7 at 16 Gb/s")
     lines += supply_lines(corner) + clock_sources(corner)
     lines += driver_lines(corner, bit_levels(bits), FIRST_BIT, UI)
-    lines += control_sources(lane_levels(corner, code, tap_code))
+    lines += control_sources(lane_levels(corner, code, tap_code, trims))
     edge = 25e-12
     lines += [
         "* divider reset, held from power-up and released a fixed number of clocks before the first bit",
@@ -612,7 +696,7 @@ def lane_deck(corner, bits, code, tap_code):
     fast = [f"v({net})" for net in FAST_NETS]
     lines += transient(stop, fast + [f"v({net})" for net in OUTPUTS] + ["vvcc#branch", "vvdd#branch"],
                        {"lane_fast.txt": fast + ["vvcc#branch", "vvdd#branch"],
-                        "lane_out.txt": [f"v({net})" for net in OUTPUTS]}, max_step=LANE_MAX_STEP)
+                        "lane_out.txt": [f"v({net})" for net in OUTPUTS]}, max_step=MAX_STEP)
     return lines, stop
 
 
@@ -634,9 +718,9 @@ def capture_margins(t, clock, data):
 
 def lane_stage(corner, trained):
     bits = prbs.prbs7(LANE_BITS, seed=SEED)
-    code, tap_code, h = trained["code"], trained["tap_code"], trained["h"]
-    lines, stop = lane_deck(corner, bits, code, tap_code)
-    log(f"lane deck: {LANE_BITS} bits, code {code}, tap code {tap_code}, {stop * 1e9:.1f} ns")
+    code, tap_code, h, trims = trained["code"], trained["tap_code"], trained["h"], trained["trims"]
+    lines, stop = lane_deck(corner, bits, code, tap_code, trims)
+    log(f"lane deck: {LANE_BITS} bits, code {code}, tap code {tap_code}, trims {trims}, {stop * 1e9:.1f} ns")
     run_deck(corner, "lane", lines, minutes=75)
     t, fast = read_table(corner.folder / "lane_fast.txt", FAST_NAMES + ["icc", "idd"])
     t_out, out = read_table(corner.folder / "lane_out.txt", OUTPUTS)
@@ -765,13 +849,16 @@ def main():
     if args.stop_after != "model" and corners != ["all"] and corner.name not in corners:
         fail(f"the transistor lane is not run at {corner.name} here (LANE_CORNERS={','.join(corners)}); "
              "make lane-corners runs it")
-    log("codes come from the model's phase search on this corner's pulse and clock instants")
     figures, trained = model_stage(corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     if args.stop_after == "model":
         return
-    for name, value in lane_stage(corner, trained).items():
+    log("the lane deck takes its codes and trims from rx_logic, trained on Icarus against this corner's model")
+    figures, chosen = logic_stage(corner, trained)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    for name, value in lane_stage(corner, chosen).items():
         print(f"{name} = {value:.6g}", flush=True)
 
 

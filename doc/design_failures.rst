@@ -21,6 +21,8 @@ The low-threshold IREF copy first sat at 0.13 to 0.35 V of drain while the refer
 
 A resistor-set diode drain moved 37 mV at ss_hot with the resistor corner and gave 86 to 89 uA at 0.3 V. A wide cascode with 0.2 V across its resistor gives 90.8 uA.
 
+Three attempts to bring the settling down to a few nanoseconds failed, each on the bias bench at tt and ss_hot. An hv nmos follower onto vbn, its gate set by a replica loop, wound up while the replica sat below its diode threshold and overshot by 150 to 540 mV at wake. A stronger boost with a weaker kick still ended in a 6 to 27 mV dip when the boost opened, because the gate join's channel charge reaches vbn before the dummy's does, and it settled in 11.3 ns. A kick ended by a vbn detector tripped only after the timer, and the 110 mV overshoot came from the pmos gate line recovering after the kick. The tails are within 1% 1 to 3 ns before vbn itself settles, but the boost-end dip sets the figure. A bias line of its own for the sampler DAC sources, which carry about 41% of the gate area on vbn, is the next step.
+
 ctle
 ----
 
@@ -103,6 +105,17 @@ The first comparison of codes worked modulo 2 UI, but a code's instant matters o
 
 Unrolled over 11 lags the cursor arithmetic took 392k um2 of sg13g2_stdcell. One lag per cycle and running sums that slide by one code bring it to 368k um2.
 
+rx_logic first drove its own encodings onto the lane's pins: a high sign bit negated I or Q where the interpolator selects the positive pair, and the offset trims and the monitor threshold were two's complement where the samplers take a magnitude and a sign. Logic code c landed on lane code c + 32, and a trim of -1 became 31 steps the wrong way. The logic bench had not seen it, because the lane model decoded the pins with the RTL's own conventions. The RTL now drives the IP's encodings, the lane model decodes the pins as the IP does, and unit tests tie each encoding to the connections and DAC directions in the subcircuits.
+
+DFE and noise benches
+---------------------
+
+The DFE bench first started vbn from zero through its bench reference, and vbn sat 660 mV low during the bits, because about 10 pF of tail gates charge slowly from 1 mA. An initial condition on the node lost its charge to the gates at the first step. vbn now sits on a 100 nF hold capacitor that starts at the reference's level and moves less than 0.15 mV.
+
+With 127 bits at a 2 ps step the DFE bench took 212 CPU-s at tt. Steps of 1, 2 and 3 ps give a loop of 32.33, 32.37 and 32.42 ps, so it runs 72 bits at 3 ps.
+
+The sampler's noise deck failed its operating point with the lane's bias block at tap code 40 (a thermal node at NaN, then gmin, source and transient stepping), and again over a ±200 mV sweep. It now takes a ten-unit diode reference and sweeps ±50 mV around the nominal threshold. The operating point then sat with the slave balanced, because the nodesets were lost in gmin stepping, so a 300 uA pull holds the slave latched, which moves the noise by less than 0.1%. Gains read at zero input unbalanced the master at tap code 40 and gave 0.89 instead of 1.04, so gains and noise are read at the threshold.
+
 Lane bench
 ----------
 
@@ -110,7 +123,9 @@ The whole lane has no DC operating point. Newton from zero drives the npn13G2 th
 
 The bench driver parked at the zero level charged its 100 nF couplers to -0.4 V per side, so every bit would have landed 0.4 V off centre. The driver is now DC coupled with its common mode at the corner's vtt and idles at 0 V differential, and the pulse response is half the difference of a positive and a negative pulse (asymmetry 0.4 to 0.5% of the peak).
 
-With Sparse 1.3 the whole lane ran at about 240 s of one core per simulated ns once its clocks ran. KLU and a 1 Tohm shunt on every node, which keeps the matrix regular where the deserialiser's dynamic nodes float, bring that to about 70 s/ns. With a 5 ps maximum step the trapezoidal rule still let an npn13G2 thermal node run to NaN at the same instant of the lane deck (12.16 ns, in the clock's cml2cmos) with either solver, with tighter tolerances and with 50 Newton iterations a step, and Gear failed earlier with a singular matrix at the divider reset. A 3 ps maximum step runs through, so the lane and sampler decks use it, and the front-end deck keeps 5 ps.
+With Sparse 1.3 the whole lane ran at about 240 s of one core per simulated ns once its clocks ran. KLU and a 1 Tohm shunt on every node, which keeps the matrix regular where the deserialiser's dynamic nodes float, bring that to about 70 s/ns. With a 5 ps maximum step the trapezoidal rule still let an npn13G2 thermal node run to NaN at the same instant of the lane deck (12.16 ns, in the clock's cml2cmos) with either solver, with tighter tolerances and with 50 Newton iterations a step, and Gear failed earlier with a singular matrix at the divider reset. A 3 ps maximum step runs through, so the lane and sampler decks use it.
+
+Trapezoid bench clocks put four source corners into every clock period of each of the four clock pins, and ngspice cuts its step to a tenth of the gap at every corner, so the lane ran at about 1.7 ps a step on average. The clocks are now a fundamental and a third harmonic, with the same crossings and 13 V/ns at the crossing, and the lane deck reaches the 3 ps limit between data edges. Once the clock no longer cut the step, the front-end deck at 5 ps stopped at 3.2 ns with a thermal node at NaN in a select override diode, with ``xmu=0.4`` and with Gear as well, so every deck of the lane bench now runs at 3 ps.
 
 The first threshold measurement read the sampler's decisions on a slow ramp and expected one turn from 0 to 1. Near the threshold each decision leans on the one before, so the decisions alternate over a band of 7.5 to 11 mV. The threshold is now taken midway between the first one and the last zero, and the band is printed.
 

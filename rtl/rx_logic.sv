@@ -17,11 +17,11 @@ module rx_logic (
     input  logic [7:0]    rx_mon,
 
     // to the lane, all on REFCLK
-    output logic [29:0]   ofs,          // five signed 6-bit trims, sampler i in bits 6i+5:6i
+    output logic [29:0]   ofs,          // sampler i in bits 6i+5:6i, magnitude and a sign that lowers the threshold
     output logic [6:0]    tap_even,
     output logic [6:0]    tap_odd,
-    output logic [7:0]    mon_th,
-    output logic [1:0]    pi_sign,
+    output logic [7:0]    mon_th,       // magnitude and a sign that lowers the threshold
+    output logic [1:0]    pi_sign,      // high selects the positive I and Q pairs
     output logic [15:0]   pi_weight,
     output logic [1:0]    sel_force,
     output logic [1:0]    sel_value,
@@ -51,6 +51,8 @@ module rx_logic (
     logic [6:0]  trained_tap;
     logic [31:0] trained_eye, cursor_value;
     logic [15:0] error_count;
+    logic [29:0] trims;
+    logic [7:0]  monitor_level;
 
     logic         cmd_req, cmd_ack, dp_enable;
     logic [2:0]   cmd_op;
@@ -82,7 +84,7 @@ module rx_logic (
         .state_code(state_code), .trained(trained), .checker_lock(checker_lock), .no_eye(no_eye),
         .exhausted(exhausted), .timeouts(timeouts), .trained_code(trained_code),
         .trained_tap(trained_tap), .coarse_code(coarse_code), .trained_eye(trained_eye),
-        .error_count(error_count), .cursor_value(cursor_value), .train_count(train_count), .ofs(ofs)
+        .error_count(error_count), .cursor_value(cursor_value), .train_count(train_count), .trims(trims)
     );
 
     rx_sequencer u_sequencer (
@@ -95,7 +97,7 @@ module rx_logic (
         .dp_errors(dp_errors), .dp_locked(dp_locked), .dp_ones(dp_ones),
         .dp_given_one(dp_given_one), .dp_given_zero(dp_given_zero), .dp_activity(dp_activity),
         .dp_enable(dp_enable),
-        .ofs(ofs), .tap(tap), .mon_th(mon_th), .pi_sign(pi_sign), .pi_weight(pi_weight),
+        .trims(trims), .tap(tap), .monitor_level(monitor_level), .pi_sign(pi_sign), .pi_weight(pi_weight),
         .sel_force(sel_force), .sel_value(sel_value), .cal_short(cal_short), .pd(pd), .div_rst(div_rst),
         .state_code(state_code), .trained(trained), .checker_lock(checker_lock), .no_eye(no_eye),
         .exhausted(exhausted), .timeouts(timeouts), .trained_code(trained_code),
@@ -105,6 +107,26 @@ module rx_logic (
 
     assign tap_even = tap;
     assign tap_odd  = tap;
+
+    // sign-magnitude trim and monitor pins
+    // A trim of the logic adds to the input, so a positive one lowers the
+    // threshold. The monitor level is the threshold itself. The sweep's lowest
+    // level, -128, goes out as -127 because the magnitude ends at 127 steps,
+    // which changes the count only for an input within a step of that end.
+    function automatic logic [5:0] trim_pins(input logic signed [5:0] trim);
+        return {trim > 0, 5'(trim < 0 ? -trim : trim)};
+    endfunction
+
+    function automatic logic [7:0] monitor_pins(input logic signed [7:0] level);
+        if (level == -8'sd128) return 8'hff;
+        return {level < 0, 7'(level < 0 ? -level : level)};
+    endfunction
+
+    always_comb begin
+        for (int i = 0; i < 5; i++) ofs[6 * i +: 6] = trim_pins(trims[6 * i +: 6]);
+    end
+
+    assign mon_th = monitor_pins(monitor_level);
 
     rx_datapath u_datapath (
         .rx_clk(rx_clk), .enable(dp_enable), .rx_data(rx_data), .rx_mon(rx_mon),

@@ -1,8 +1,9 @@
 // Interpolator code stepper
 
-// Codes run 0 to 63 over one clock period, 16 per quadrant. Weight w is the
-// number of unit cells on Q. A quadrant boundary takes two cycles, so each
-// sign bit flips only while its own weight is zero.
+// Codes run 0 to 63 over one clock period, 16 per quadrant, and code 0 takes
+// both positive pairs. Weight w is the number of unit cells on Q. A quadrant
+// boundary takes two cycles, so each sign bit flips only while its own weight
+// is zero.
 module rx_phase_stepper (
     input  logic        clk,
     input  logic        rst_n,
@@ -10,7 +11,7 @@ module rx_phase_stepper (
     input  logic        up,
     output logic [5:0]  code,
     output logic        settled,
-    output logic [1:0]  pi_sign,      // bit 0 negates I, bit 1 negates Q
+    output logic [1:0]  pi_sign,      // bit 0 high selects +I, bit 1 high +Q
     output logic [15:0] pi_weight
 );
 
@@ -27,7 +28,7 @@ module rx_phase_stepper (
         if (!rst_n) begin
             code     <= '0;
             weight   <= '0;
-            pi_sign  <= '0;
+            pi_sign  <= 2'b11;
             boundary <= 1'b0;
         end else if (!settled) begin
             if (up) begin

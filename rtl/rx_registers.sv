@@ -41,7 +41,7 @@ module rx_registers (
     input  logic [15:0] error_count,
     input  logic [31:0] cursor_value,
     input  logic [3:0]  train_count,
-    input  logic [29:0] ofs
+    input  logic [29:0] trims
 );
 
     localparam logic [4:0] A_CONTROL  = 5'h00;
@@ -139,7 +139,7 @@ module rx_registers (
                 A_ERRORS:   read_data <= {16'd0, error_count};
                 A_CURSOR:   read_data <= cursor_value;
                 A_SELECT:   read_data <= {28'd0, cursor_select};
-                A_TRIM:     read_data <= {2'd0, ofs};
+                A_TRIM:     read_data <= {2'd0, trims};
                 A_BUS:      read_data <= {31'd0, bus_error};
                 default:    read_data <= '0;
             endcase

@@ -33,9 +33,9 @@ module rx_sequencer (
     output logic          dp_enable,
 
     // lane controls
-    output logic [29:0]   ofs,
+    output logic [29:0]   trims,
     output logic [6:0]    tap,
-    output logic [7:0]    mon_th,
+    output logic [7:0]    monitor_level,
     output logic [1:0]    pi_sign,
     output logic [15:0]   pi_weight,
     output logic [1:0]    sel_force,
@@ -194,9 +194,11 @@ module rx_sequencer (
     logic signed [10:0] half_count;
     logic               trim_at_end;
 
+    // The trim pins carry a 5-bit magnitude and a sign, so the trim stops at
+    // 31 steps either way.
     assign half_count  = (cal_index == 3'd4) ? 11'sd64 : 11'sd256;
     assign cal_diff    = $signed({1'b0, dp_ones}) - half_count;
-    assign trim_at_end = cal_down ? (trim[cal_index] == -6'sd32) : (trim[cal_index] == 6'sd31);
+    assign trim_at_end = cal_down ? (trim[cal_index] == -6'sd31) : (trim[cal_index] == 6'sd31);
 
     function automatic logic [10:0] magnitude(input logic signed [10:0] value);
         return value < 0 ? 11'(-value) : 11'(value);
@@ -266,7 +268,7 @@ module rx_sequencer (
             cal_short    <= 1'b0;
             sel_force    <= '0;
             sel_value    <= '0;
-            mon_th       <= '0;
+            monitor_level <= '0;
             tap_value    <= '0;
             step_target  <= '0;
             step_up      <= 1'b1;
@@ -339,7 +341,7 @@ module rx_sequencer (
                 end
 
                 M_SET: begin
-                    mon_th  <= threshold[7:0] + (dither & dither_mask);
+                    monitor_level <= threshold[7:0] + (dither & dither_mask);
                     dither  <= {dither[6:0], dither[7] ^ dither[5] ^ dither[4] ^ dither[3]};
                     cmd_op  <= OP_COUNT;
                     cmd_req <= ~cmd_req;
@@ -360,7 +362,7 @@ module rx_sequencer (
                 M_CURSORS: begin
                     cursor[lag_index] <= cursor_of(dp_given_one[16 * lag_index +: 16],
                                                    dp_given_zero[16 * lag_index +: 16], sweep_total, sweep_shift);
-                    mon_th    <= '0;
+                    monitor_level <= '0;
                     lag_index <= lag_index + 4'd1;
                     if (lag_index == 4'(LAGS - 1)) measure <= M_EYE;
                 end
@@ -483,7 +485,7 @@ module rx_sequencer (
                     4'd0: begin
                         cal_short       <= 1'b1;
                         tap_value       <= '0;
-                        mon_th          <= '0;
+                        monitor_level   <= '0;
                         sel_force       <= (cal_index < 3'd2) ? 2'b01 : (cal_index < 3'd4) ? 2'b10 : 2'b00;
                         sel_value       <= cal_index[0] ? 2'b00 : 2'b11;
                         trim[cal_index] <= '0;
@@ -504,7 +506,7 @@ module rx_sequencer (
                             cal_down  <= cal_diff > 0;
                             if (cal_diff == 0) begin
                                 sub <= 4'd3;
-                            end else if (cal_diff > 0 ? trim[cal_index] == -6'sd32 : trim[cal_index] == 6'sd31) begin
+                            end else if (cal_diff > 0 ? trim[cal_index] == -6'sd31 : trim[cal_index] == 6'sd31) begin
                                 exhausted[cal_index] <= 1'b1;
                                 sub                  <= 4'd3;
                             end else begin
@@ -759,7 +761,7 @@ module rx_sequencer (
     assign tap = (force_tap && (state == S_DONE || state == S_IDLE || state == S_FAIL)) ? override_tap : tap_value;
 
     always_comb begin
-        for (int i = 0; i < 5; i++) ofs[6 * i +: 6] = trim[i];
+        for (int i = 0; i < 5; i++) trims[6 * i +: 6] = trim[i];
     end
 
 endmodule

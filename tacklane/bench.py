@@ -1,6 +1,9 @@
 # Bench plumbing
 
+import fcntl
+import hashlib
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -43,11 +46,63 @@ class Corner:
         os.environ["PDK"] = "ihp-sg13g2"
 
 
+def deck_store(folder):
+    """The deck store of this signoff run: beside spec/ and faults/ in the run's own folder."""
+    for parent in folder.resolve().parents:
+        if parent.parent.name == "signoff":
+            return parent / "decks"
+    return None
+
+
+def deck_key(text):
+    """Hash of a deck's text with every included path replaced by its file's content.
+
+    Comment lines of the included files are left out, so that the netlists that signoff
+    writes for two benches, which differ only in their title comment, hash alike.
+    """
+    def content(match):
+        lines = Path(match.group(1)).read_text(errors="replace").splitlines()
+        kept = "\n".join(line for line in lines if not line.lstrip().startswith("*"))
+        return hashlib.sha256(kept.encode()).hexdigest()
+    expanded = re.sub(r"(?<=^\.include )(\S+)", content, text, flags=re.MULTILINE)
+    return hashlib.sha256(expanded.encode()).hexdigest()[:24]
+
+
 def run_deck(corner, name, lines, minutes=30):
-    """Run one ngspice deck in the corner's folder and return its log."""
+    """Run one ngspice deck in the corner's folder and return its log.
+
+    A deck whose text and included files match one already run in this signoff run, by
+    another bench or by a planted fault that left the deck alone, is not run again: its log
+    and the files that its wrdata lines wrote are copied from the run's deck store.
+    """
+    text = "\n".join(lines) + "\n"
     deck = corner.folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text(text)
     logfile = corner.folder / f"{name}.log"
+    outputs = re.findall(r"^wrdata\s+(\S+)", text, re.MULTILINE)
+    store = deck_store(corner.folder)
+    if store is None:
+        return simulate(corner, name, deck, logfile, minutes)
+    store.mkdir(exist_ok=True)
+    key = deck_key(text)
+    kept = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "done").is_file():
+            for output in outputs + ["deck.log"]:
+                shutil.copy(kept / output, corner.folder / (f"{name}.log" if output == "deck.log" else output))
+            log(f"{name} taken from the deck store ({key}), where an identical deck ran")
+            return logfile.read_text(errors="replace")
+        result = simulate(corner, name, deck, logfile, minutes)
+        kept.mkdir(exist_ok=True)
+        for output in outputs:
+            shutil.copy(corner.folder / output, kept / output)
+        shutil.copy(logfile, kept / "deck.log")
+        (kept / "done").write_text(str(corner.folder) + "\n")
+        return result
+
+
+def simulate(corner, name, deck, logfile, minutes):
     started = time.monotonic()
     with open(logfile, "w") as out:
         try:

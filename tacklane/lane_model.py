@@ -38,7 +38,7 @@ def spec_pulse(ui=UI, settle=0.3, step=0.25e-12):
 
     It is scaled so that a long run of ones settles at `settle` volts, which
     puts its peak near 0.41 settle and keeps every PRBS7 level inside the
-    monitor's +-320 mV.
+    monitor's +-317.5 mV.
     """
     t = np.arange(-12 * ui, 12 * ui + step / 2, step)
     return settle * ui * model.gaussian_rect_pulse(t, ui, 0.937 * ui), t
@@ -154,26 +154,63 @@ def eye_by_code(p, t, t_code, ui=UI):
     return eyes
 
 
-# Interpolator code from the sign bits and thermometer weight
+# Pin codes of the lane's IP
+
+# The interpolator's signi and signq (pi_sign bits 0 and 1) select the positive
+# I and Q pairs when high, and code 0 has both high.
+QUADRANT_SIGNS = {0: (1, 1), 1: (0, 1), 2: (0, 0), 3: (1, 0)}
+TRIM_LIMIT = 31
+MONITOR_LIMIT = 127
+
 
 def decode_code(pi_sign, weight):
-    negative_i, negative_q = pi_sign & 1, (pi_sign >> 1) & 1
-    if not negative_i and not negative_q:
-        return weight % CODES
-    if negative_i and not negative_q:
-        return 32 - weight
-    if negative_i and negative_q:
-        return 32 + weight
-    return (64 - weight) % CODES
+    """Interpolator code from the sign pins and the number of cells on Q."""
+    signs = (pi_sign & 1, (pi_sign >> 1) & 1)
+    quadrant = next(q for q, pair in QUADRANT_SIGNS.items() if pair == signs)
+    step = 16 - weight if quadrant % 2 else weight
+    return (16 * quadrant + step) % CODES
 
 
 def encode_code(code):
-    """Sign bits and Q weight of a code, as the logic drives them between boundaries."""
+    """Sign pins and Q weight of a code, as the logic drives them between boundaries."""
     quadrant, step = divmod(code % CODES, 16)
     weight = 16 - step if quadrant % 2 else step
-    negative_i = quadrant in (1, 2)
-    negative_q = quadrant in (2, 3)
-    return int(negative_i) | int(negative_q) << 1, weight
+    positive_i, positive_q = QUADRANT_SIGNS[quadrant]
+    return positive_i | positive_q << 1, weight
+
+
+def sign_magnitude(value, bits, limit):
+    """Magnitude bits with the sign bit above them, high for a negative value."""
+    if abs(value) > limit:
+        raise ValueError(f"{value} lies beyond the {bits}-bit magnitude")
+    return (int(value < 0) << bits) | abs(int(value))
+
+
+def from_sign_magnitude(code, bits):
+    magnitude = code & ((1 << bits) - 1)
+    return -magnitude if code >> bits & 1 else magnitude
+
+
+def encode_trim(trim):
+    """Pins ofs0 to ofs4 and ofsneg of a trim in steps added to the input.
+
+    ofsneg high lowers the sampler's threshold, which adds to the input, so a
+    positive trim sets it.
+    """
+    return sign_magnitude(-trim, 5, TRIM_LIMIT)
+
+
+def decode_trim(code):
+    return -from_sign_magnitude(code & 0x3F, 5)
+
+
+def encode_monitor(level):
+    """Pins mon_th0 to mon_th7 of a monitor threshold in steps, where mon_th7 high lowers it."""
+    return sign_magnitude(level, 7, MONITOR_LIMIT)
+
+
+def decode_monitor(code):
+    return from_sign_magnitude(code & 0xFF, 7)
 
 
 def pack_controls(code=0, tap=0, monitor=0, trims=(0,) * 5, pd=0, div_rst=0, cal_short=0,
@@ -182,8 +219,8 @@ def pack_controls(code=0, tap=0, monitor=0, trims=(0,) * 5, pd=0, div_rst=0, cal
     pi_sign, weight = encode_code(code)
     values = {"rate": rate, "div_rst": div_rst, "pd": pd, "cal_short": cal_short,
               "sel_value": sel_value, "sel_force": sel_force, "pi_weight": (1 << weight) - 1,
-              "pi_sign": pi_sign, "mon_th": monitor & 0xFF, "tap_odd": tap, "tap_even": tap,
-              "ofs": sum((trim & 0x3F) << (6 * i) for i, trim in enumerate(trims))}
+              "pi_sign": pi_sign, "mon_th": encode_monitor(monitor), "tap_odd": tap, "tap_even": tap,
+              "ofs": sum(encode_trim(trim) << (6 * i) for i, trim in enumerate(trims))}
     packed, shift = 0, 0
     for name, width in Controls.FIELDS:
         packed |= values[name] << shift
@@ -192,7 +229,11 @@ def pack_controls(code=0, tap=0, monitor=0, trims=(0,) * 5, pd=0, div_rst=0, cal
 
 
 class Controls:
-    """Lane controls unpacked from the logic's outputs."""
+    """Lane controls unpacked from the logic's outputs.
+
+    trims are in steps added to each sampler's input and monitor is the
+    monitor's threshold in steps, both read from the pins as the IP reads them.
+    """
 
     FIELDS = [("rate", 1), ("div_rst", 1), ("pd", 1), ("cal_short", 1), ("sel_value", 2),
               ("sel_force", 2), ("pi_weight", 16), ("pi_sign", 2), ("mon_th", 8),
@@ -204,12 +245,8 @@ class Controls:
             packed >>= width
         self.weight = bin(self.pi_weight).count("1")
         self.code = decode_code(self.pi_sign, self.weight)
-        self.trims = [_signed((self.ofs >> (6 * i)) & 0x3F, 6) for i in range(5)]
-        self.monitor = _signed(self.mon_th, 8)
-
-
-def _signed(value, width):
-    return value - (1 << width) if value >> (width - 1) else value
+        self.trims = [decode_trim(self.ofs >> (6 * i)) for i in range(5)]
+        self.monitor = decode_monitor(self.mon_th)
 
 
 class Lane:
@@ -226,11 +263,14 @@ class Lane:
     """
 
     def __init__(self, p, t, t_code, ui=UI, offsets=(0.0,) * 5, noise=NOISE, jitter=JITTER,
-                 residual=CAL_RESIDUAL, bias_settle=BIAS_SETTLE, seed=1):
+                 residual=CAL_RESIDUAL, bias_settle=BIAS_SETTLE, seed=1, tap_step=TAP_STEP,
+                 monitor_step=MONITOR_STEP):
         self.p, self.t = model._check_pulse(p, t)
         self.t_code = np.asarray(t_code, dtype=float)
         self.ui = ui
         self.offsets = np.asarray(offsets, dtype=float)
+        self.tap_step = tap_step
+        self.monitor_step = monitor_step
         self.noise = noise
         self.jitter = jitter
         self.residual = residual
@@ -353,7 +393,7 @@ class Lane:
         trims = np.asarray(c.trims, dtype=float) * TRIM_STEP
         level = self.offsets[:4] + trims[:4]
         even = np.arange(bits) % 2 == 0
-        taps = np.where(even, c.tap_even, c.tap_odd) * TAP_STEP
+        taps = np.where(even, c.tap_even, c.tap_odd) * self.tap_step
         high = v + np.where(even, level[0], level[2]) > taps
         low = v + np.where(even, level[1], level[3]) > -taps
 
@@ -373,7 +413,7 @@ class Lane:
         # monitor on even line 0
         spots = (WORD_BITS * np.arange(words)[:, None] + 8 * np.arange(MONITOR_BITS)[None, :]
                  + 2 * self.rotation)
-        monitor = (v[spots] + self.offsets[4] + trims[4] > c.monitor * MONITOR_STEP).astype(int)
+        monitor = (v[spots] + self.offsets[4] + trims[4] > c.monitor * self.monitor_step).astype(int)
 
         expected = self.bits[(positions - self.main_lag) % PERIOD]
         errors = np.count_nonzero((decisions != expected).reshape(words, WORD_BITS), axis=1)

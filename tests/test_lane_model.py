@@ -1,10 +1,15 @@
 # Lane model tests
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from tacklane import lane_model, model
 from tacklane.prbs import PERIOD
+
+IP = Path(__file__).resolve().parent.parent / "ip"
+SAMPLERS = ["xeven_plus", "xeven_minus", "xodd_plus", "xodd_minus", "xmonitor"]
 
 
 def time_ordered(lane, data):
@@ -26,6 +31,152 @@ def run_words(lane, packed, words, start=1e-6):
 def best_errors(decisions, bits):
     return min(np.count_nonzero(decisions != np.resize(np.roll(bits, shift), decisions.size))
                for shift in range(PERIOD))
+
+
+def subcircuit(name):
+    """Ports and instances {name: (nodes, model, parameters)} of ip/<name>.sp."""
+    lines = []
+    for raw in (IP / f"{name}.sp").read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    ports, devices = None, {}
+    for line in lines:
+        tokens = line.split()
+        if tokens[0] == ".subckt" and tokens[1] == name:
+            ports = [token for token in tokens[2:] if "=" not in token]
+        elif tokens[0].startswith("x") and ports is not None:
+            nets = [token for token in tokens[1:] if "=" not in token]
+            parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+            devices[tokens[0]] = (nets[:-1], nets[-1], parameters)
+    assert ports, f"no subcircuit {name} in {IP}"
+    return ports, devices
+
+
+def switched_from(devices, gate):
+    """Nets that the mos cells switched by `gate` draw their current from, and their multipliers."""
+    mos = [device for device in devices.values() if "mos" in device[1]]
+    ends, sizes = set(), []
+    for nets, _, parameters in mos:
+        if nets[1] != gate:
+            continue
+        net, climbed = nets[0], 0
+        while True:
+            upper = [other for other in mos if other[0][2] == net]
+            if not upper:
+                break
+            net, climbed = upper[0][0][0], climbed + 1
+        if climbed:
+            ends.add(net)
+            sizes.append(int(parameters.get("m", 1)))
+    return ends, sizes
+
+
+def threshold_shift(devices, gate):
+    """+1 if the DAC cells switched on by `gate` raise the sampler's threshold, -1 if they lower it.
+
+    The cells draw their current from a preamplifier collector. Taken from the
+    collector of the dp transistor, it moves the output as a higher dp would,
+    which lowers the threshold.
+    """
+    ends, _ = switched_from(devices, gate)
+    bases = {nets[1] for nets, model_name, _ in devices.values() if model_name == "npn13G2" and nets[0] in ends}
+    assert len(ends) == 1 and len(bases) == 1, (gate, ends, bases)
+    return {"dp": -1, "dn": 1}[bases.pop()]
+
+
+def inverted(devices, net):
+    # output of the inverter whose pmos gate is `net`
+    outputs = {nets[0] for nets, model_name, _ in devices.values()
+               if model_name.endswith("pmos") and nets[1] == net and nets[2] == "vdd"}
+    assert len(outputs) == 1, (net, outputs)
+    return outputs.pop()
+
+
+def test_lane_wires_the_control_pins_to_the_blocks():
+    sampler_ports = subcircuit("sampler")[0]
+    interp_ports = subcircuit("interp")[0]
+    lane = subcircuit("lane")[1]
+    for index, name in enumerate(SAMPLERS):
+        nets, model_name, _ = lane[name]
+        wiring = dict(zip(sampler_ports, nets))
+        assert model_name == "sampler"
+        assert [wiring[f"ofs{bit}"] for bit in range(5)] + [wiring["ofsneg"]] == [f"ofs{index}_{bit}" for bit in range(6)]
+    monitor = dict(zip(sampler_ports, lane["xmonitor"][0]))
+    assert [monitor[f"th{bit}"] for bit in range(7)] + [monitor["thneg"]] == [f"mon_th{bit}" for bit in range(8)]
+    interp = dict(zip(interp_ports, lane["xinterp"][0]))
+    assert (interp["signi"], interp["signq"]) == ("pi_sign0", "pi_sign1")
+    assert [interp[f"w{cell}"] for cell in range(16)] == [f"pi_weight{cell}" for cell in range(16)]
+
+
+def test_sampler_sign_pins_lower_the_threshold_when_high():
+    _, sampler = subcircuit("sampler")
+    for sign, magnitude in (("ofsneg", [f"ofs{bit}" for bit in range(5)]),
+                            ("thneg", [f"th{bit}" for bit in range(7)])):
+        assert threshold_shift(sampler, sign) == -1
+        assert threshold_shift(sampler, inverted(sampler, sign)) == 1
+        for bit, pin in enumerate(magnitude):
+            assert switched_from(sampler, pin)[1] == [2 ** bit] * 2, pin
+
+
+def test_interpolator_sign_pins_select_the_positive_pairs_when_high():
+    # a high pin pulls its level shifter's inverted side low, and the pmos gated there drives the output high
+    _, interp = subcircuit("interp")
+    for pin, high, low in (("signi", "pos_i", "neg_i"), ("signq", "pos_q", "neg_q"), ("w0", "to_q0", "to_i0")):
+        pulled = {nets[0] for nets, model_name, _ in interp.values()
+                  if model_name.endswith("nmos") and nets[1] == pin and nets[2] == "vss"}
+        driven = {nets[0] for nets, model_name, _ in interp.values()
+                  if model_name.endswith("pmos") and nets[1] in pulled}
+        assert high in driven and low not in driven, (pin, driven)
+
+
+def test_pin_codes_are_the_ip_codes():
+    # ofs0 to ofs4 hold the magnitude, and ofsneg high lowers the threshold as a positive trim does
+    assert lane_model.encode_trim(-1) == 0b000001
+    assert lane_model.encode_trim(1) == 0b100001
+    assert lane_model.encode_trim(-31) == 0b011111
+    assert lane_model.encode_trim(31) == 0b111111
+    assert lane_model.encode_trim(0) == 0
+    for trim in (-32, 32):
+        with pytest.raises(ValueError):
+            lane_model.encode_trim(trim)
+
+    # mon_th0 to mon_th6 hold the magnitude and mon_th7 high lowers the threshold
+    assert lane_model.encode_monitor(3) == 0x03
+    assert lane_model.encode_monitor(-3) == 0x83
+    assert lane_model.encode_monitor(127) == 0x7F
+    assert lane_model.encode_monitor(-127) == 0xFF
+    with pytest.raises(ValueError):
+        lane_model.encode_monitor(-128)
+
+    # signi and signq high take the positive pairs, and pi_weight counts the cells on Q
+    assert lane_model.encode_code(0) == (0b11, 0)
+    assert lane_model.encode_code(8) == (0b11, 8)
+    assert lane_model.encode_code(16) == (0b10, 16)
+    assert lane_model.encode_code(32) == (0b00, 0)
+    assert lane_model.encode_code(48) == (0b01, 16)
+    assert lane_model.encode_code(63) == (0b01, 1)
+
+    # the same pins read back through the testbench's packing
+    trims = (-1, 2, 0, 31, -31)
+    controls = lane_model.Controls(lane_model.pack_controls(code=40, monitor=-5, trims=trims))
+    assert [(controls.ofs >> (6 * i)) & 0x3F for i in range(5)] == [0b000001, 0b100010, 0, 0b111111, 0b011111]
+    assert controls.trims == list(trims)
+    assert (controls.mon_th, controls.monitor) == (0x85, -5)
+    assert (controls.pi_sign, controls.weight, controls.code) == (0b00, 8, 40)
+
+
+def test_trim_of_minus_one_raises_the_threshold():
+    # even +h 0.6 mV above its threshold with the input shorted, then 1 mV higher
+    p, t = lane_model.spec_pulse()
+    lane = lane_model.Lane(p, t, lane_model.code_instants(p, t), offsets=(0.6e-3, 0, 0, 0, 0), noise=0.0,
+                           jitter=0.0, residual=0.0, bias_settle=0.0)
+    for trim, expected in ((0, 32), (-1, 0)):
+        packed = lane_model.pack_controls(cal_short=1, sel_force=1, sel_value=1, trims=(trim, 0, 0, 0, 0))
+        ones = [bin(data & 0xFFFFFFFF).count("1") for data, _ in run_words(lane, packed, 4)]
+        assert ones == [expected] * 4, (trim, ones)
 
 
 def test_codes_round_trip():
@@ -62,7 +213,7 @@ def test_monitor_far_above_peak_gives_zeros():
 def test_monitor_far_below_gives_ones():
     p, t = lane_model.spec_pulse()
     lane = lane_model.Lane(p, t, lane_model.code_instants(p, t), bias_settle=0.0)
-    words = run_words(lane, lane_model.pack_controls(code=20, monitor=-128), 16)
+    words = run_words(lane, lane_model.pack_controls(code=20, monitor=-127), 16)
     assert all(mon == 0xFF for _, mon in words)
 
 

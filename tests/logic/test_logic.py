@@ -224,6 +224,14 @@ async def reset_outputs(dut):
         bench.log(f"{name}: {count} unknown bits")
     bench.figures["reset_unknown_bits"] = unknown
     bench.check("no output bit X or Z after reset", unknown == 0, f"{unknown} bits")
+
+    # code 0 takes both positive interpolator pairs, and every trim and the monitor sit at zero
+    if unknown == 0:
+        controls = lane_model.Controls(int(dut.controls.value))
+        bench.check("both sign pins high after reset", controls.pi_sign == 0b11 and controls.weight == 0,
+                    f"pi_sign {controls.pi_sign:02b}, weight {controls.weight}")
+        bench.check("trim and monitor pins zero after reset", controls.ofs == 0 and controls.mon_th == 0,
+                    f"ofs {controls.ofs:#x}, mon_th {controls.mon_th:#x}")
     bench.save()
 
 
@@ -281,6 +289,8 @@ async def calibrate(bench, offsets, label, limit_us=400):
     bench.check(f"{label}: calibration ends and training goes on",
                 state is not None and state != STATE["FAIL"], STATES[state] if state is not None else "none")
     trims = await bench.trims()
+    pins = lane_model.Controls(int(bench.dut.controls.value)).trims
+    bench.check(f"{label}: trim pins read as the TRIM register", pins == trims, f"pins {pins}, register {trims}")
     status = await bench.status()
     residual = [1e3 * (offset + trim * lane_model.TRIM_STEP) for offset, trim in zip(offsets, trims)]
     bench.log(f"{label}: trims {trims}, residual offsets {np.round(residual, 2).tolist()} mV, "
@@ -323,7 +333,7 @@ async def calibration_beyond_range(dut):
     bench.figures["cal_exhausted_flagged"] = flagged
     bench.check("exhausted flag raised on odd -h", flagged == 1, f"{status['exhausted']:05b}")
     bench.check("no other flag", status["exhausted"] & ~0b01000 == 0, f"{status['exhausted']:05b}")
-    bench.check("trim held at its end", trims[3] == -32, str(trims[3]))
+    bench.check("trim held at its end", trims[3] == -lane_model.TRIM_LIMIT, str(trims[3]))
     bench.save()
 
 

@@ -1,0 +1,130 @@
+# Lane training against a characterised pulse
+
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.handle import Immediate
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import ReadOnly, Timer
+
+from tacklane import lane_model, logic_train
+from test_logic import (CURSOR, CURSOR_UNIT, EYE, ERRORS, REFCLK_NS, RX_CLK_NS, SELECT, STATE,
+                        STATES, TIMEOUTS, Bench, signed)
+
+OP_COUNT = 4
+TRAINING_LIMIT_US = 3000
+
+
+class TrainingBench(Bench):
+    """The logic bench with both clocks toggled by the simulator rather than by Python."""
+
+    async def start(self, run_lane=True):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.rx_clk_enable.value = 0
+        dut.lane_word.value = 0
+        dut.reg_address.value = 0
+        dut.reg_write_data.value = 0
+        dut.reg_write.value = 0
+        dut.reg_read.value = 0
+        dut.rx_clk_free.value = 0
+        Clock(dut.refclk, REFCLK_NS, unit="ns", impl="gpi").start()
+        await Timer(1300, unit="ps")
+        Clock(dut.rx_clk_free, RX_CLK_NS, unit="ns", impl="gpi").start()
+        if run_lane:
+            cocotb.start_soon(self.drive_lane())
+        await self.reset()
+
+    async def drive_lane(self):
+        # Read the controls only after they change and write the word at once,
+        # because the simulator's own clocks leave this loop as the bench's
+        # main cost. The word is taken 2 ns later, on the rising edge.
+        dut, lane = self.dut, self.lane
+        self.packed = int(dut.controls.value)
+        cocotb.start_soon(self.follow_controls())
+        edge = dut.rx_clk_free.falling_edge
+        enable, word = dut.rx_clk_enable, dut.lane_word
+        running = None
+        self.words = 0
+        while True:
+            await edge
+            now = get_sim_time("ns") * 1e-9
+            runs = lane.update(self.packed, now)
+            if runs != running:
+                enable.value = int(runs)
+                running = runs
+            if runs:
+                data, mon = lane.word(now)
+                word.set(Immediate((mon << 64) | data))
+                self.words += 1
+
+    async def follow_controls(self):
+        controls = self.dut.controls
+        while True:
+            await controls.value_change
+            await ReadOnly()
+            self.packed = int(controls.value)
+
+    async def count_commands(self):
+        # every toggle of the request is one data path command
+        sequencer = self.dut.u_logic.u_sequencer
+        self.counts = 0
+        while True:
+            await sequencer.cmd_req.value_change
+            await ReadOnly()
+            if int(sequencer.cmd_op.value) == OP_COUNT:
+                self.counts += 1
+
+
+def lane_from_environment():
+    npz = np.load(os.environ["LANE_TRAINING_NPZ"])
+    instants = logic_train.code_instants(npz["instants"])
+    offset = float(os.environ["LANE_TRAINING_OFFSET"])
+    monitor_step = float(os.environ.get("LANE_TRAINING_MONITOR_STEP", lane_model.MONITOR_STEP))
+    return lane_model.Lane(npz["p16"], npz["t16"], instants, ui=float(npz["ui"]), offsets=(offset,) * 5,
+                           noise=lane_model.NOISE, jitter=lane_model.JITTER,
+                           seed=int(os.environ["LANE_TRAINING_SEED"]),
+                           tap_step=float(os.environ["LANE_TRAINING_TAP_STEP"]), monitor_step=monitor_step)
+
+
+@cocotb.test()
+async def lane_training(dut):
+    lane = lane_from_environment()
+    bench = TrainingBench(dut, lane, "lane_training")
+    bench.log(f"training on {os.environ['LANE_TRAINING_NPZ']}")
+    await bench.start()
+    cocotb.start_soon(bench.count_commands())
+
+    # train from reset with the registers as reset left them
+    state = await bench.train(TRAINING_LIMIT_US)
+    status = await bench.status()
+    result = {"state": STATES[state] if state is not None else None,
+              "status": status, "timeouts": await bench.read(TIMEOUTS),
+              "trims": await bench.trims(), "lane_words": bench.words, "monitor_counts": bench.counts,
+              "sim_us": get_sim_time("us")}
+
+    # codes, E and cursors of the kept code
+    if state == STATE["DONE"]:
+        result.update(await bench.result())
+        result["eye"] = signed(await bench.read(EYE)) * CURSOR_UNIT
+        cursors = {}
+        for index, lag in enumerate(lane_model.TRAINING_CURSORS):
+            await bench.write(SELECT, index)
+            cursors[lag] = signed(await bench.read(CURSOR)) * CURSOR_UNIT
+        result["cursors"] = cursors
+        eyes = lane_model.eye_by_code(lane.p, lane.t, lane.t_code, lane.ui)
+        result["model_eye"] = float(eyes[result["code"]])
+
+        # let the checker count on the trained lane
+        await Timer(2000, unit="ns")
+        result["errors"] = await bench.read(ERRORS)
+        result["lock"] = (await bench.status())["lock"]
+        bench.log(f"code {result['code']}, tap code {result['tap']}, trims {result['trims']}, "
+                  f"E {1e3 * result['eye']:.2f} mV, {result['errors']} checker errors")
+
+    with open(os.environ["LANE_TRAINING_RESULT"], "w") as handle:
+        json.dump(result, handle, indent=1)
+    assert state == STATE["DONE"], f"training ended in {result['state']}"

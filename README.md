@@ -38,7 +38,7 @@ The transistor lane carries PRBS7 from the bench driver through the channel to t
 | Sampler offset after trim, 20 mismatch samples | 0.5 to 1.25 mV, but 11.0 mV on 1 sample at ss_hot | 8 mV | transistors | bench `sampler` at each corner, CI |
 | Sampler offset before trim, worst of 20 samples | 23.75 to 38.75 mV | reported | transistors | same runs |
 | Sampler clock to output | 7.1 to 15.5 ps | 25 ps | transistors | same runs |
-| DFE loop, sampler clock to the other stream's mux output | 25.5 to 42.1 ps (ss_hot) | 55 ps | transistors | `benches/dfe_tb.sp` at each corner, outside CI on this tree |
+| DFE loop, sampler clock to the other stream's mux output | 25.5 to 41.4 ps (ss_hot), 0 errors in 70 bits | 55 ps | transistors | bench `dfe` at each corner, CI |
 | Interpolator, backward steps over 64 codes | 0 at every corner | 0 | transistors | bench `interp` at each corner, CI |
 | Interpolator INL at 8 GHz | 3.85 to 8.71 deg (worst ff_cold) | 15 deg | transistors | same runs |
 | Interpolator INL at 4 GHz | 4.43 to 11.17 deg | reported | transistors | same runs |
@@ -81,7 +81,7 @@ make test    # unit tests, then signoff run on signoff/lane.toml
 
 | Bench | What it runs |
 |---|---|
-| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. One front-end deck records a positive and a negative one-UI pulse at the sampler input and steps the interpolator through its 64 codes. A sampler deck finds the decision instant against the clock and the tap DAC step. The model then trains on them, and the lane bench runs the whole transistor deck with PRBS7 through the channel, aligns the words at every PRBS7 offset and compares them with the bits sent. |
+| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. One front-end deck records a positive and a negative one-UI pulse at the sampler input and steps the interpolator through its 64 codes. A sampler deck finds the decision instant against the clock and the tap DAC step. The model then trains on them, and the lane bench runs the whole transistor deck with PRBS7 through the channel, aligns the words at every PRBS7 offset and compares them with the bits sent. The bench clocks are a fundamental and a third harmonic, because the corners of trapezoid clocks set a third of the lane's time steps. A deck whose text and included netlists match one already run in the same signoff run is taken from that run's deck store (`build/signoff/lane/decks`) and not simulated again, so the `model` and `lane` benches share their front-end and sampler decks, and a planted fault that leaves a deck alone reuses it. |
 | `benches/bias.py` | The bias with every vbn gate of the lane as its load, read from the netlists, from power-up and from pd release. |
 | `benches/interp_tb.sp` | 64 codes at 8 GHz and at 4 GHz, each in one transient, with a real divider on the clock across every quadrant boundary. |
 | `benches/sampler_tb.sp` | One data sampler over mismatch, with its trim search in the deck. |
@@ -93,7 +93,7 @@ make test    # unit tests, then signoff run on signoff/lane.toml
 
 ## Training codes
 
-rx_logic (`rtl/`) trains the lane against the model in the logic bench. The transistor lane bench does not run the logic yet. Its interpolator code and tap threshold come from the model's search in Python (`tacklane/model.py`, `train`), which follows the same training method on the pulse response and sampling instants measured at the same corner.
+rx_logic (`rtl/`) trains the lane against the model in the logic bench, and it finds the codes for the transistor lane. At each corner the lane bench builds the lane model from that corner's own pulse response, sampling instants, tap DAC step and sampler offset, runs rx_logic's whole training on Icarus against it (0.5 ps rms random jitter, 2 mV rms input noise, seed 1, `tacklane/logic_train.py`), and drives the interpolator code, the tap codes and the five offset trims that the logic ends with into the transistor deck. The model bench still runs the model's own phase search in Python (`tacklane/model.py`, `train`), and the lane bench prints how far the logic's code lies from it.
 
 The register block of rx_logic sits on a small parallel bus clocked by REFCLK.
 
@@ -110,7 +110,7 @@ The register block of rx_logic sits on a small parallel bus clocked by REFCLK.
 | 0x08 | ERRORS | [15:0] checker errors since lock, saturating | ro |
 | 0x09 | CURSOR | the selected cursor of the kept code | ro |
 | 0x0A | SELECT | [3:0] lag, 0 for r−3 to 10 for r7 | rw |
-| 0x0B | TRIM | [29:0] five signed 6-bit trims | ro |
+| 0x0B | TRIM | [29:0] five 6-bit trims, two's complement, -31 to 31 mV, positive adds to the input (the pins carry magnitude and sign) | ro |
 | 0x0C | BUS | [0] bad access, write 1 to clear | rw1c |
 
 ## Layout of the repository
