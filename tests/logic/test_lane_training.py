@@ -5,13 +5,12 @@ import os
 
 import cocotb
 import numpy as np
-from cocotb.clock import Clock
 from cocotb.handle import Immediate
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
 from tacklane import lane_model, logic_train
-from test_logic import (CURSOR, CURSOR_UNIT, EYE, ERRORS, REFCLK_NS, RX_CLK_NS, SELECT, STATE,
+from test_logic import (CURSOR, CURSOR_UNIT, EYE, ERRORS, SELECT, STATE,
                         STATES, TIMEOUTS, Bench, signed)
 
 OP_COUNT = 4
@@ -21,22 +20,7 @@ TRAINING_LIMIT_US = 3000
 class TrainingBench(Bench):
     """The logic bench with both clocks toggled by the simulator rather than by Python."""
 
-    async def start(self, run_lane=True):
-        dut = self.dut
-        dut.rst_n.value = 0
-        dut.rx_clk_enable.value = 0
-        dut.lane_word.value = 0
-        dut.reg_address.value = 0
-        dut.reg_write_data.value = 0
-        dut.reg_write.value = 0
-        dut.reg_read.value = 0
-        dut.rx_clk_free.value = 0
-        Clock(dut.refclk, REFCLK_NS, unit="ns", impl="gpi").start()
-        await Timer(1300, unit="ps")
-        Clock(dut.rx_clk_free, RX_CLK_NS, unit="ns", impl="gpi").start()
-        if run_lane:
-            cocotb.start_soon(self.drive_lane())
-        await self.reset()
+    CLOCK_IMPL = "gpi"
 
     async def drive_lane(self):
         # Read the controls only after they change and write the word at once,

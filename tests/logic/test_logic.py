@@ -57,6 +57,9 @@ class Bench:
         failed = [c["name"] for c in self.checks if not c["passed"]]
         assert not failed, f"failed checks: {failed}"
 
+    # clocks toggled by Python by default, or by the simulator with "gpi"
+    CLOCK_IMPL = None
+
     async def start(self, run_lane=True):
         dut = self.dut
         dut.rst_n.value = 0
@@ -67,9 +70,10 @@ class Bench:
         dut.reg_write.value = 0
         dut.reg_read.value = 0
         dut.rx_clk_free.value = 0
-        Clock(dut.refclk, REFCLK_NS, unit="ns").start()
+        options = {"impl": self.CLOCK_IMPL} if self.CLOCK_IMPL else {}
+        Clock(dut.refclk, REFCLK_NS, unit="ns", **options).start()
         await Timer(1300, unit="ps")
-        Clock(dut.rx_clk_free, RX_CLK_NS, unit="ns").start()
+        Clock(dut.rx_clk_free, RX_CLK_NS, unit="ns", **options).start()
         if run_lane:
             cocotb.start_soon(self.drive_lane())
         await self.reset()
