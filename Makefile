@@ -11,7 +11,7 @@ setup:
 lane: setup
 	signoff sim $(CONFIG) lane --corner tt
 
-# the transistor lane at every corner, one ngspice thread each, about 35 CPU-minutes a corner
+# the transistor lane at every corner, one ngspice thread each, about 40 CPU-minutes a corner
 lane-corners: setup
 	@mkdir -p build
 	@status=0; pids=""; \

@@ -64,7 +64,7 @@ xckload3 vddl ckload vddl vddl sg13_lv_pmos w=7u l=0.13u
 * 100 um along the nine line inputs
 cw_ckload ckload 0 10f
 * 50 um of wire to the deserialiser
-cw_ckout ckout 0 5f
+cw_ckout ckout 0 10f ; the lane's ck2cmos wire
 
 * load the data output like one tspc flop input
 xdload0 vss dout vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -78,9 +78,9 @@ let failed = 0
 let half = vdd/2
 
 * name the thin-oxide nets and the drain-gate pairs inside the block
-set local = ( ap an xp xn yp yn idle latch )
-set pairfrom = ( an xp xn yp yn yn yn yp idle idle latch )
-set pairto = ( ap ap an xp xn yp latch latch ap an idle )
+set local = ( ap an xp xn yp yn idle latch outb )
+set pairfrom = ( an xp xn yp yn yn yn yp idle idle latch outb )
+set pairto = ( ap ap an xp xn yp latch latch ap an idle yp )
 
 * check the power-down state with both inputs at vcc
 op
@@ -91,7 +91,7 @@ foreach inst xclock xdata
     let vthin = max(vthin, max(abs(va), abs(v(vdd) - va)))
   end
   let k = 1
-  while k <= 11
+  while k <= 12
     set kk = "$&k"
     let vthin = max(vthin, abs(v({$inst}.$pairfrom[$kk]) - v({$inst}.$pairto[$kk])))
     let k = k + 1
@@ -100,8 +100,8 @@ end
 foreach a ckout dout ckload
   let vthin = max(vthin, max(abs(v($a)), abs(v(vdd) - v($a))))
 end
-let vthin = max(vthin, abs(v(ckout) - v(xclock.yn)))
-let vthin = max(vthin, abs(v(dout) - v(xdata.yn)))
+let vthin = max(vthin, abs(v(ckout) - v(xclock.outb)))
+let vthin = max(vthin, abs(v(dout) - v(xdata.outb)))
 let vthin = max(vthin, abs(v(ckout) - v(ckload)))
 set thin_op = "$&vthin"
 
@@ -202,7 +202,7 @@ foreach inst xclock xdata
     let vdown = max(vdown, vecmax(vv*down))
   end
   let k = 1
-  while k <= 11
+  while k <= 12
     set kk = "$&k"
     let vv = abs(v({$inst}.$pairfrom[$kk]) - v({$inst}.$pairto[$kk]))
     let vrun = max(vrun, vecmax(vv*run))
@@ -215,10 +215,10 @@ foreach a ckout dout ckload
   let vrun = max(vrun, vecmax(vv*run))
   let vdown = max(vdown, vecmax(vv*down))
 end
-let vv = max(abs(v(ckout) - v(xclock.yn)), abs(v(ckout) - v(ckload)))
+let vv = max(abs(v(ckout) - v(xclock.outb)), abs(v(ckout) - v(ckload)))
 let vrun = max(vrun, vecmax(vv*run))
 let vdown = max(vdown, vecmax(vv*down))
-let vv = abs(v(dout) - v(xdata.yn))
+let vv = abs(v(dout) - v(xdata.outb))
 let vrun = max(vrun, vecmax(vv*run))
 let vdown = max(vdown, vecmax(vv*down))
 let vdown = max(vdown, $thin_op)

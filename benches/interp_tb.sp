@@ -54,13 +54,21 @@ xcvbn vbn 0 cap_cmim w=40u l=40u ; 2.4 pF, as beside the bias block's diode
 cw_vbn vbn 0 200f ; route along the clock blocks
 
 * quadrature clocks through 50 ohm, CKQ a quarter period behind CKI
-* The clocks start from their common mode so that the operating point leaves
-* every pair balanced. Otherwise the npn self-heating keeps a thermal offset
-* through the whole transient.
-vip srcip 0 pwl(0 {vcc-0.15} 10p {vcc-0.15} 20p {vcc} {period/2} {vcc} {period/2+20p} {vcc-0.3} {period} {vcc-0.3} {period+20p} {vcc}) r=20p
-vin srcin 0 pwl(0 {vcc-0.15} 10p {vcc-0.15} 20p {vcc-0.3} {period/2} {vcc-0.3} {period/2+20p} {vcc} {period} {vcc} {period+20p} {vcc-0.3}) r=20p
-vqp srcqp 0 pwl(0 {vcc-0.15} {period/4+10p} {vcc-0.15} {period/4+20p} {vcc} {period*3/4} {vcc} {period*3/4+20p} {vcc-0.3} {period*5/4} {vcc-0.3} {period*5/4+20p} {vcc}) r={period/4+20p}
-vqn srcqn 0 pwl(0 {vcc-0.15} {period/4+10p} {vcc-0.15} {period/4+20p} {vcc-0.3} {period*3/4} {vcc-0.3} {period*3/4+20p} {vcc} {period*5/4} {vcc} {period*5/4+20p} {vcc-0.3}) r={period/4+20p}
+* Each side is a fundamental and a third harmonic of a sixth of its amplitude, 300 mV
+* across with 13 V/ns at the crossing, as in the lane decks. A trapezoid's corners would
+* cut the time step four times a period on every source. The sources hold their common
+* mode until their first rising crossing, so that the operating point leaves every pair
+* balanced. Otherwise the npn self-heating keeps a thermal offset through the whole transient.
+.param amp={0.15/sqrt(3)*2}
+vcm ckcm 0 {vcc-0.15}
+vip1 srcip hip sin(0 {amp} {1/period} 10p)
+vip3 hip ckcm sin(0 {amp/6} {3/period} 10p)
+vin1 srcin hin sin(0 {-amp} {1/period} 10p)
+vin3 hin ckcm sin(0 {-amp/6} {3/period} 10p)
+vqp1 srcqp hqp sin(0 {amp} {1/period} {period/4+10p})
+vqp3 hqp ckcm sin(0 {amp/6} {3/period} {period/4+10p})
+vqn1 srcqn hqn sin(0 {-amp} {1/period} {period/4+10p})
+vqn3 hqn ckcm sin(0 {-amp/6} {3/period} {period/4+10p})
 rip srcip ckip 50
 rin srcin ckin 50
 rqp srcqp ckqp 50
@@ -181,7 +189,10 @@ while run < 2
   * thermal nodes to NaN, and a transient operating point must run for 1 us because
   * the 100 uA bias line charges the tail gates for tens of ns.
   optran 1 1 1 1n 1u 0
-  tran 1p $&tstop 0 2p
+
+  * step at most 5 ps
+  * Against 2 ps, this moved the INL at tt by 0.06 degrees and the duty error by 0.02 ps.
+  tran 1p $&tstop 0 5p
 
   let outdiff = v(ckap) - v(ckan)
   let ckdiff = v(ckcp) - v(ckcn)

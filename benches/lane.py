@@ -54,7 +54,8 @@ TAIL_EXTEND = 400
 # lane deck timing
 RESET_RELEASE = RESET_SETTLE + PERIOD / 4
 FIRST_BIT = RESET_RELEASE + 8 * PERIOD
-LANE_BITS = 232
+# The last compared word is read about 0.3 ns later at ss_hot than at tt, so the bits run on past it.
+LANE_BITS = 248
 SETTLE_BITS = 8
 WORD_BITS = 64
 WORD_PERIOD = 32 * PERIOD
@@ -843,7 +844,7 @@ def main():
     corner = Corner()
     log(f"corner {corner.name}: vcc {corner.vcc} V, vdd {corner.vdd} V")
 
-    # The whole lane costs about 35 CPU-minutes a corner, so CI runs it at tt alone and
+    # The whole lane costs about 40 CPU-minutes a corner, so CI runs it at tt alone and
     # make lane-corners runs the other three. A corner left out ends here without figures.
     corners = os.environ.get("LANE_CORNERS", "tt").split(",")
     if args.stop_after != "model" and corners != ["all"] and corner.name not in corners:

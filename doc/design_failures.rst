@@ -84,9 +84,11 @@ The level diode first had its collector on VCC as a follower, and its collector-
 cml2cmos and tspc_deser
 -----------------------
 
-Early cuts of cml2cmos gave a duty cycle of 34 to 77% at 2 GHz. The hv-pmos outputs switch slowly and only partly, and a single-ended inverter after them trips far from their midpoint. Minimum first inverters, a cross-coupled pair that keeps both phases in step and 12.5 kohm loads give 48.6 to 52.8% over the corners (``benches/cml2cmos_tb.sp``).
+Early cuts of cml2cmos gave a duty cycle of 34 to 77% at 2 GHz. The hv-pmos outputs switch slowly and only partly, and a single-ended inverter after them trips far from their midpoint. Minimum first inverters, a cross-coupled pair that keeps both phases in step and 12.5 kohm loads give 48.6 to 52.8% over the corners (``benches/cml2cmos_tb.sp``), and 48.2 to 51.3% with the output stage below.
 
 With vbn at vss both phases of cml2cmos pulled low against the cross-coupled pull-ups and drew 120 to 180 uA from VDD in power-down. A header on those pull-ups, switched off by an idle detector, brings that to about 0.03 uA.
+
+At ss_cold and ss_hot the word clock never ran in the whole lane. The clock's cml2cmos drove the deserialiser's first clock inverter and the lane's 10 fF ck2cmos wire from one 0.5/1.1 um inverter, so ck2cmos reached only 0.98 V of 1.14 V at ss_cold (0.90 V at ss_hot) with slow edges. Each inverter of the deserialiser's clock tree widened the duty error (ck_retime high 60%, the next node 30%), the shift clock never toggled, and the counter stayed in its reset state. The block benches had loaded that output with 5 fF or less, and a duty check at VDD/2 did not see the short swing. The output is now two inverters from yp (0.5/1.1 um, then 1.5/3.3 um), which gives 74/70 ps edges and 50% duty at ss_cold, and rx_clk runs at every corner in a clock-path deck of the lane's clock blocks and in the whole lane. The extra stage adds 36 to 56 ps to every converter, clock and data alike, and about 0.1 mA to the lane's VDD current. In power-down the output now sits low, as it does under div_rst.
 
 Capturing every deserialiser line on the falling edge of the fully buffered clock failed at ss_hot (174 bit errors), because the 150 to 270 ps of clock-tree delay moved the sample onto the next bit. Each line now has a retime flop on a lightly loaded inverted clock, and the shift, count and load flops share the buffered rising clock (``benches/tspc_deser_tb.sp``).
 

@@ -51,10 +51,14 @@ xm24 idle vss vdd vdd sg13_lv_pmos w=0.15u l=2u ; a few uA, too slow to lift idl
 xm25 latch idle vdd vdd sg13_lv_pmos w=1u l=0.13u ; shared header, wide so the latch keeps its strength
 
 * drive the output
-xm26 out yn vss vss sg13_lv_nmos w=0.5u l=0.13u ; about 10 fF of wire and clock buffer
-xm27 out yn vdd vdd sg13_lv_pmos w=1.1u l=0.13u ; about 10 fF, the strong pull-up centres the duty cycle
+* Two inverters from yp give out the polarity of inp and about 75 ps edges into 10 fF of
+* wire and the deserialiser's clock buffer at ss_cold.
+xm26 outb yp vss vss sg13_lv_nmos w=0.5u l=0.13u ; light load on yp
+xm27 outb yp vdd vdd sg13_lv_pmos w=1.1u l=0.13u ; light load on yp
+xm28 out outb vss vss sg13_lv_nmos w=1.5u l=0.13u ; fanout 3 into the output stage
+xm29 out outb vdd vdd sg13_lv_pmos w=3.3u l=0.13u ; fanout 3 into the output stage
 
 * balance the other phase
-xm28 vss yp vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate load only, matches xm26
-xm29 vdd yp vdd vdd sg13_lv_pmos w=1.1u l=0.13u ; gate load only, matches xm27
+xm30 vss yn vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate load only, matches xm26
+xm31 vdd yn vdd vdd sg13_lv_pmos w=1.1u l=0.13u ; gate load only, matches xm27
 .ends

@@ -22,14 +22,14 @@ The transistor lane carries PRBS7 from the bench driver through the channel to t
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 bits in error at 16 Gb/s, tt | 0 of 128 compared | 0, 127 bits or more | transistors | bench `lane`, CI |
+| PRBS7 bits in error at 16 Gb/s, tt, codes and trims from rx_logic | 0 of 128 compared | 0, 127 bits or more | transistors | bench `lane` at tt, `signoff sim` on this tree (232 bits) |
 | Errors at the second-best word alignment, tt | 64 | | transistors | same run |
-| Eye height at the sampler input, trained phase, against ±h, tt | 364 mV | 60 mV at the slow corners (after extraction) | transistors | same run |
-| Eye width at the sampler input, tt | 0.897 UI | | transistors | same run |
-| Model against transistors, eye height and width, tt | 0.8% and 1.7% | 20% | model and transistors | same run |
-| Energy at 16 Gb/s, tt | 8.18 pJ/bit (VCC 51.5 mA, VDD 1.87 mA) | 10 pJ/bit | transistors | same run |
+| Eye height at the sampler input, trained phase, against ±h, tt | 361 mV | 60 mV at the slow corners (after extraction) | transistors | same run |
+| Eye width at the sampler input, tt | 0.924 UI | | transistors | same run |
+| Model against transistors, eye height and width, tt | 1.1% and 1.0% | 20% | model and transistors | same run |
+| Energy at 16 Gb/s, tt | 8.18 pJ/bit (VCC 51.5 mA, VDD 1.88 mA) | 10 pJ/bit | transistors | same run |
 | DR5 capture margins at the first demux latch, tt | 49 ps early, 73 ps late | | transistors | same run |
-| Offset of the model's sampling instant from the transistors', tt | 2.4 ps | | model and transistors | same run |
+| Offset of the model's sampling instant from the transistors', tt | 3.5 ps | | model and transistors | same run |
 | Bias settled (vbn within 1%) before the first compared bit, tt | 11.7 ns against 15.0 ns | | transistors | same run |
 | Pads' mean differential voltage over one PRBS7 period, tt | 2.1 mV | 5 mV | transistors | same run |
 | Horizontal opening at 16 Gb/s | 0.736 to 0.774 UI over the corners | 0.25 UI (stretch 0.35) | model | bench `model` at each corner, CI |
@@ -54,7 +54,7 @@ The transistor lane carries PRBS7 from the bench driver through the channel to t
 | Channel loss at 8 GHz | 14.0 dB | 14 dB | channel model | `tests/test_channel.py`, CI |
 | E of the Gaussian pulse, centre and 0.5 T early, over r−3 to r7 | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | model | `tests/test_model.py`, CI |
 
-The other corners of the transistor lane run under `make lane-corners`, because each takes about 35 CPU-minutes and CI cannot hold four of them. At ff_cold the lane made 0 errors in 128 bits, with an eye height of 360 mV, 8.75 pJ/bit and the model within 2.1% on height and 1.0% on width. At ss_hot and ss_cold the whole deck ran, but rx_clk never ran after the divider reset, so no word was captured. That failure is open, and every row that the other corners bind is listed in `signoff/pending`.
+The other corners of the transistor lane run under `make lane-corners`, because each takes about 40 CPU-minutes and CI cannot hold four of them. At ss_hot and ss_cold the word clock did not run until the clock's cml2cmos got a stronger output stage. With it, 232-bit runs at both slow corners captured three words, and the last was error-free at the alignment that the earlier words gave, but only one word of settled bits fell inside the deck. The bench now runs 248 bits, which reaches the slow corners' later last word, and its first complete run at those corners is still to come. Every row that the other corners bind is listed in `signoff/pending`.
 
 ![Model eye](doc/img/eye_tt.png) ![Model bathtub](doc/img/bathtub_tt.png)
 
