@@ -144,7 +144,7 @@ set gain_500m = "$&gain_500m_db"
 * run PRBS7 at 800 mVppd straight into the pads
 echo "ctle_tb: PRBS7, cal low"
 alter vkprbs dc = 1
-tran 1p 8.3n
+tran 1p 8.3n 0 2p
 let vbc_p = v(padp_a)-v(outn_a)
 let vbc_n = v(padn_a)-v(outp_a)
 let out_a = v(outp_a)-v(outn_a)
@@ -176,7 +176,7 @@ echo "out_min_mv = $&out_min_mv"
 * repeat under cal, where the dummy pair carries the current
 echo "ctle_tb: PRBS7, cal high"
 alter vcal dc = $vdd_level
-tran 1p 8.3n
+tran 1p 8.3n 0 2p
 let residual_a = v(outp_a)-v(outn_a)
 let residual_c = v(outp_c)-v(outn_c)
 let vbc_p = v(xa.xctle.mid)-v(outn_a)
@@ -219,7 +219,7 @@ alter vkprbs dc = 0
 echo "ctle_tb: linearity"
 foreach pass 1 2
   alter vksine dc = $ksine_level
-  tran 0.5p 5n 1n
+  tran 2p 5n 1n
   let out_pp = -1e30
   meas tran out_pp pp v(outp_a)
   if out_pp < -1e29
@@ -253,7 +253,7 @@ alter vksine dc = 0
 * send one 62.5 ps bit from a long run of zeros
 echo "ctle_tb: pulse"
 alter vkpulse dc = 1
-tran 0.25p 1.6n
+tran 1p 1.6n
 let out_a = v(outp_a)-v(outn_a)
 let out_a = out_a - out_a[0]
 let pad_a = v(padp_a)-v(padn_a)
