@@ -4,8 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.temp 27
-.param vdd=1.2 vcc=2.5
+* The corner sets .temp, vdd and vcc, so the deck runs under signoff sim.
 
 .include ../ip/cml2cmos.sp
 .csparam vdd={vdd}

@@ -5,8 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
-.temp 27
-.param vdd=1.2 vcc=2.5
+* The corner sets .temp, vdd and vcc, so the deck runs under signoff sim.
 
 .include ../ip/rx_term.sp
 
