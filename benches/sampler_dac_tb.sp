@@ -150,8 +150,8 @@ while row lt nrow
   alter vo1_neg dc = $&bv
 
   * sweep the input around both expected thresholds, with 20% margin for the resistor corners
-  let lo[0] = -0.04 - 0.003*(cmon[row] lt 0)*abs(cmon[row]) - 0.0012*abs(cofs[row])
-  let hi[0] = 0.04 + 0.003*(cmon[row] gt 0)*cmon[row] + 0.0012*abs(cofs[row])
+  let lo[0] = -0.04 - 0.003*(cmon[row] lt 0)*abs(cmon[row]) - 0.0024*abs(cofs[row])
+  let hi[0] = 0.04 + 0.003*(cmon[row] gt 0)*cmon[row] + 0.0024*abs(cofs[row])
   dc vdiff $&lo $&hi 1m
   let pre0 = v(xs0.pp) - v(xs0.pn)
   let pre1 = v(xs1.pp) - v(xs1.pn)

@@ -63,11 +63,13 @@ With the threshold DAC in the clocked master's loads, the decided threshold at c
 
 The DAC drains on split-tail emitters put about 110 fF on each emitter and made a peaking stage with a long memory. The preamplifier uses a common tail, and the DAC currents enter its collectors behind a cascode whose gate is tied to VCC.
 
-The slave pass pair's collector-base capacitance kicked back into the master and gave 18 to 20 mV of hysteresis. Cross-coupled cap_cmim neutralisers were meant to bring it below 1.5 mV at tt, but that figure came from a testbench that read only window centres. The mismatch bench, which kicks the input by 100 mV of alternating sign before each probe, measures 10 to 18 mV of hysteresis, which is still open.
+The slave pass pair's collector-base capacitance kicked back into the master and gave 18 to 20 mV of hysteresis. Cross-coupled cap_cmim neutralisers were meant to bring it below 1.5 mV at tt, but that figure came from a testbench that read only window centres. The mismatch bench, which kicks the input by 100 mV of alternating sign before each probe, measured 10 to 18 mV. A deck that reads the master 15 ps after the edge showed why: the 3.4 fF neutralisers overcorrected the kickback (+12.5 mV at tt, against -25.8 mV without them), while the preamplifier kept no memory (under 0.15 mV) and self-heating moved it by 0.15 mV. 2.35 fF neutralisers leave -3.2 to 3.6 mV over the corners, and -7.5 to 7.5 mV over 20 mismatch samples. A matched collector-base junction in their place tracked the corners worse (9.8 to 53 mV).
 
 The samplers' long-channel DAC sources carried about 77% of the gate area on vbn and made the lane's bias far too slow to start. Quarter-area units at the same W/L gave an LSB 34% high at tt and a 31% current spread over the corners, because narrow and short hv devices shift with the corner. The units are now sized where the short-length and narrow-width shifts cancel (0.648/3.2 um for the tap, 0.4/4.2 um for the trim), which halves the sampler's vbn gate area to 1031 um2 and spreads the unit current by 1 to 2.5% over the corners. One DAC shared by both signs would have halved it again, but its operating point did not converge and a full code pulled the common drain to 0.2 to 0.4 V, so it was dropped.
 
-Over 20 mismatch samples the raw offset reaches 38.75 mV at ss_hot, beyond the trim range of +-31 mV. The kit gives every npn13G2 about 2.5 mV of VBE mismatch whatever its size, and the preamplifier's gain of 0.39 multiplies the master pair's offset by 2.6 at the input. One sample is left at 11 mV after trim, and more preamplifier gain or a wider trim range is needed (``benches/sampler_tb.sp``).
+Over 20 mismatch samples the raw offset reached 48.75 mV at ss_hot, beyond the trim range of +-31 mV, and one sample was left at 11 mV after trim. The kit gives every npn13G2 about 2.5 mV of VBE mismatch whatever its size, and the preamplifier's gain of 0.39 multiplies the master pair's offset by 2.6 at the input. The bench had read that sample as 38.75 mV, because its raw search window ended at 40 mV and a window that closed on an unconfirmed bound was not moved. Each trim step is now two 1 mV units, which gives +-56 to +-70 mV over the corners, and every sample ends within 1.4 mV. The bench moves a window past a bound that no decision has confirmed within the same run (``benches/sampler_tb.sp``).
+
+The mismatch bench first predicted the trim code at exactly one DAC step a millivolt, but the clocked sampler sees a step 4 to 12% larger than the DC step, so the first code often missed and the bench reran wide windows, up to seven runs a sample at ss_hot. It now scales the next code by the step that the sample showed, and a sample costs about a third less.
 
 A trim code changed in the middle of a transient takes about 7 ns to settle, because the cascode source on the side with no DAC current floats, so the mismatch bench runs each code in its own transient.
 

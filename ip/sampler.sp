@@ -2,7 +2,7 @@
 .subckt sampler dp dn ckp ckn qp qn th0 th1 th2 th3 th4 th5 th6 thneg ofs0 ofs1 ofs2 ofs3 ofs4 ofsneg vbn vcc vdd vss mon=0
 
 * load the preamplifier
-xrpp vcc pp vss rppd w=2u l=2.66u ; 380 ohm, full tail plus full DAC stays under 0.3 V
+xrpp vcc pp vss rppd w=2u l=2.66u ; 380 ohm, full tail plus full tap DAC stays under 0.3 V
 xrpn vcc pn vss rppd w=2u l=2.66u
 
 * compare the data with the threshold
@@ -10,7 +10,7 @@ xqap pn dp emit_p vss npn13G2 Nx=1
 xqan pp dn emit_n vss npn13G2 Nx=1
 xrep emit_p tail_a vss rppd w=1u l={2.983u+0.954u*mon} ; sets the LSB, 2 mV or 2.5 mV with mon
 xren emit_n tail_a vss rppd w=1u l={2.983u+0.954u*mon}
-xmta tail_a vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5 ; 0.5 mA, keeps the full DAC current below 0.6 of the tail
+xmta tail_a vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5 ; 0.5 mA, keeps the full tap and trim DAC current under 0.7 of the tail
 
 * isolate the DAC from the preamplifier outputs
 xmcp pp vcc sum_p vss sg13_hv_nmos w=2.0u l=0.45u ng=1 ; gate at vcc hides the DAC drains
@@ -42,8 +42,8 @@ xrsn vcc qn vss rppd w=2u l=1.62u
 * pass the master while ckp is high
 xqsp qn mp pass_s vss npn13G2 Nx=1
 xqsn qp mn pass_s vss npn13G2 Nx=1
-xcxp qp mp cap_cmim w=1.45u l=1.45u ; 3.4 fF, cancels the pass pair Cbc so the last decision does not tilt the master
-xcxn qn mn cap_cmim w=1.45u l=1.45u
+xcxp qp mp cap_cmim w=1.2u l=1.2u ; 2.35 fF, cancels the pass pair's kickback so the last decision does not tilt the master
+xcxn qn mn cap_cmim w=1.2u l=1.2u
 
 * hold the slave while ckn is high
 xqkp qn qp latch_s vss npn13G2 Nx=1
@@ -84,21 +84,21 @@ xstp6 thr_p6 th6 thr_p6s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=64
 xgtp6 thr_p6s thpos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=64
 
 * raise the trim
-xmop0 sum_p vbn ofs_p0 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=1 ; 1 mV with either degeneration, also where the corner shifts cancel
-xsop0 ofs_p0 ofs0 ofs_p0s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xgop0 ofs_p0s ofspos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmop1 sum_p vbn ofs_p1 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=2
-xsop1 ofs_p1 ofs1 ofs_p1s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-xgop1 ofs_p1s ofspos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-xmop2 sum_p vbn ofs_p2 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=4
-xsop2 ofs_p2 ofs2 ofs_p2s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
-xgop2 ofs_p2s ofspos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
-xmop3 sum_p vbn ofs_p3 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=8
-xsop3 ofs_p3 ofs3 ofs_p3s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
-xgop3 ofs_p3s ofspos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
-xmop4 sum_p vbn ofs_p4 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=16
-xsop4 ofs_p4 ofs4 ofs_p4s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
-xgop4 ofs_p4s ofspos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
+xmop0 sum_p vbn ofs_p0 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=2 ; 2 mV with either degeneration, as two 1 mV units
+xsop0 ofs_p0 ofs0 ofs_p0s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+xgop0 ofs_p0s ofspos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+xmop1 sum_p vbn ofs_p1 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=4
+xsop1 ofs_p1 ofs1 ofs_p1s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
+xgop1 ofs_p1s ofspos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
+xmop2 sum_p vbn ofs_p2 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=8
+xsop2 ofs_p2 ofs2 ofs_p2s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
+xgop2 ofs_p2s ofspos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
+xmop3 sum_p vbn ofs_p3 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=16
+xsop3 ofs_p3 ofs3 ofs_p3s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
+xgop3 ofs_p3s ofspos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
+xmop4 sum_p vbn ofs_p4 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=32
+xsop4 ofs_p4 ofs4 ofs_p4s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=32
+xgop4 ofs_p4s ofspos vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=32
 
 * lower the threshold
 xmtn0 sum_n vbn thr_n0 vss sg13_hv_nmos w=0.648u l=3.2u ng=1 m=1 ; 2.1 uA, one LSB, sized where the narrow-width and short-channel shifts cancel over corners
@@ -124,21 +124,21 @@ xstn6 thr_n6 th6 thr_n6s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=64
 xgtn6 thr_n6s thneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=64
 
 * lower the trim
-xmon0 sum_n vbn ofs_n0 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=1 ; 1 mV with either degeneration, also where the corner shifts cancel
-xson0 ofs_n0 ofs0 ofs_n0s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xgon0 ofs_n0s ofsneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmon1 sum_n vbn ofs_n1 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=2
-xson1 ofs_n1 ofs1 ofs_n1s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-xgon1 ofs_n1s ofsneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-xmon2 sum_n vbn ofs_n2 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=4
-xson2 ofs_n2 ofs2 ofs_n2s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
-xgon2 ofs_n2s ofsneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
-xmon3 sum_n vbn ofs_n3 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=8
-xson3 ofs_n3 ofs3 ofs_n3s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
-xgon3 ofs_n3s ofsneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
-xmon4 sum_n vbn ofs_n4 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=16
-xson4 ofs_n4 ofs4 ofs_n4s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
-xgon4 ofs_n4s ofsneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
+xmon0 sum_n vbn ofs_n0 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=2 ; 2 mV with either degeneration, as two 1 mV units
+xson0 ofs_n0 ofs0 ofs_n0s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+xgon0 ofs_n0s ofsneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+xmon1 sum_n vbn ofs_n1 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=4
+xson1 ofs_n1 ofs1 ofs_n1s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
+xgon1 ofs_n1s ofsneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
+xmon2 sum_n vbn ofs_n2 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=8
+xson2 ofs_n2 ofs2 ofs_n2s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
+xgon2 ofs_n2s ofsneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
+xmon3 sum_n vbn ofs_n3 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=16
+xson3 ofs_n3 ofs3 ofs_n3s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
+xgon3 ofs_n3s ofsneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
+xmon4 sum_n vbn ofs_n4 vss sg13_hv_nmos w={0.4u-0.05u*mon} l={4.2u+0.5u*mon} ng=1 m=32
+xson4 ofs_n4 ofs4 ofs_n4s vss sg13_lv_nmos w=1u l=0.13u ng=1 m=32
+xgon4 ofs_n4s ofsneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=32
 
 * wire loads
 cw_qp qp vss 15f ; 150 um to the sel_mux

@@ -19,9 +19,9 @@ CLOCK_HIGH = 0.9
 CLOCK_SWING = 0.3
 REFERENCE_CURRENT = 1e-3
 REFERENCE_UNITS = 10
-# The threshold is looked for within 100 mV of its nominal value, tap and trim steps of 2 mV and 1 mV.
+# The threshold is looked for within 100 mV of its nominal value, tap and trim steps of 2 mV.
 TAP_STEP = 2e-3
-TRIM_STEP = 1e-3
+TRIM_STEP = 2e-3
 SWEEP = 0.05
 SWEEP_STEP = 0.5e-3
 SLAVE_HOLD = 300e-6

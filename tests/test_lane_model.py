@@ -117,8 +117,9 @@ def test_sampler_sign_pins_lower_the_threshold_when_high():
                             ("thneg", [f"th{bit}" for bit in range(7)])):
         assert threshold_shift(sampler, sign) == -1
         assert threshold_shift(sampler, inverted(sampler, sign)) == 1
+        unit = switched_from(sampler, magnitude[0])[1][0]
         for bit, pin in enumerate(magnitude):
-            assert switched_from(sampler, pin)[1] == [2 ** bit] * 2, pin
+            assert switched_from(sampler, pin)[1] == [unit * 2 ** bit] * 2, pin
 
 
 def test_interpolator_sign_pins_select_the_positive_pairs_when_high():
@@ -169,7 +170,7 @@ def test_pin_codes_are_the_ip_codes():
 
 
 def test_trim_of_minus_one_raises_the_threshold():
-    # even +h 0.6 mV above its threshold with the input shorted, then 1 mV higher
+    # even +h 0.6 mV above its threshold with the input shorted, then one trim step higher
     p, t = lane_model.spec_pulse()
     lane = lane_model.Lane(p, t, lane_model.code_instants(p, t), offsets=(0.6e-3, 0, 0, 0, 0), noise=0.0,
                            jitter=0.0, residual=0.0, bias_settle=0.0)

@@ -40,10 +40,10 @@ def test_deck_takes_the_corner_and_codes():
     assert nets[14] == "0"
     assert nets[15:21] == ["vdd", "vdd", "0", "0", "0", "vdd"]
 
-    # the threshold search is centred on 40 * 2 mV - 3 mV, half of it on vdp
+    # the threshold search is centred on 40 * 2 mV - 3 * 2 mV, half of it on vdp
     sweep = next(line for line in lines if line.startswith("dc vdp"))
     start, stop = float(sweep.split()[2]), float(sweep.split()[3])
-    assert (start + stop) / 2 == pytest.approx(0.0385)
+    assert (start + stop) / 2 == pytest.approx(0.037)
     assert any(line.startswith("noise v(xs.mp,xs.mn) vdp dec 20 1e+06 1e+11") for line in lines)
 
 

@@ -309,7 +309,8 @@ async def calibration_same_sign(dut):
     await bench.start()
     _, residual, status = await calibrate(bench, offsets, "same-sign offsets")
     for sampler, value in enumerate(residual):
-        bench.check(f"sampler {sampler} within one trim step", abs(value) <= 1.0, f"{value:.2f} mV")
+        bench.check(f"sampler {sampler} within one trim step", abs(value) <= 1e3 * lane_model.TRIM_STEP,
+                    f"{value:.2f} mV")
     bench.check("no exhausted flag", status["exhausted"] == 0, f"{status['exhausted']:05b}")
     bench.save()
 
@@ -322,17 +323,18 @@ async def calibration_live_data(dut):
     await bench.start()
     _, residual, status = await calibrate(bench, offsets, "live data, 1 mV residual")
     for sampler, value in enumerate(residual):
-        bench.check(f"sampler {sampler} within one trim step", abs(value) <= 1.0, f"{value:.2f} mV")
+        bench.check(f"sampler {sampler} within one trim step", abs(value) <= 1e3 * lane_model.TRIM_STEP,
+                    f"{value:.2f} mV")
     bench.check("no exhausted flag", status["exhausted"] == 0, f"{status['exhausted']:05b}")
     bench.save()
 
 
 @cocotb.test()
 async def calibration_beyond_range(dut):
-    offsets = (0.0, 0.0, 0.0, 45e-3, 0.0)
+    offsets = (0.0, 0.0, 0.0, 80e-3, 0.0)
     bench = Bench(dut, spec_lane(offsets=offsets, seed=9), "calibration_beyond_range")
     await bench.start()
-    trims, _, status = await calibrate(bench, offsets, "45 mV on odd -h")
+    trims, _, status = await calibrate(bench, offsets, "80 mV on odd -h")
     flagged = (status["exhausted"] >> 3) & 1
     bench.figures["cal_exhausted_flagged"] = flagged
     bench.check("exhausted flag raised on odd -h", flagged == 1, f"{status['exhausted']:05b}")
