@@ -13,7 +13,7 @@ bias
 
 With a plain diode-connected reference, whose drain sits at VGS (about 1.06 V), the unit tail carried only 88 uA at 0.3 V of drain voltage. The reference diode is now cascoded so that its drain sits near 0.4 V, in the middle of the tails' drain range.
 
-The first cut recharged vbn from its 600 uA reference alone. The line carries the gates of every tail and DAC source in the lane, about 50 pF, so a uic start of the whole lane had vbn at 0.73 V after 40 ns and no clock at the samplers. The bias now adds 60 boost units of the reference, with 15 times its current, for a fixed time after pd release or power-up, and a kick on the pmos gate line for the first 1 to 2 ns. Every tail is within 1% 9.6 to 14.9 ns after pd release over the corners (bench ``bias``). A few nanoseconds were not reached, because the boost must last long enough to converge at ff_cold, where its RC timer is shortest.
+The first cut recharged vbn from its 600 uA reference alone. The line carries the gates of every tail and DAC source in the lane, about 50 pF, so a uic start of the whole lane had vbn at 0.73 V after 40 ns and no clock at the samplers. The bias now adds 60 boost units of the reference, with 15 times its current, for a fixed time after pd release or power-up, and a kick on the pmos gate line for the first 1 to 2 ns. That first boost brought every tail within 1% 9.6 to 14.9 ns after pd release over the corners (bench ``bias``).
 
 The boost took several tries. A 40 um join switch limited the pull back to 9 mV/ns. Separate switches for the boost pmos and the boost diodes could not be timed closely enough, and 6 mA left unbalanced for about 100 ps stepped vbn by up to 23 mV. One drain switch at the slices' own node, which carries only the settling current, fixed that, and the boost diodes' gates join vbn through their own switch with a dummy, so their channel charge no longer pulls vbn down when they open.
 
@@ -21,7 +21,9 @@ The low-threshold IREF copy first sat at 0.13 to 0.35 V of drain while the refer
 
 A resistor-set diode drain moved 37 mV at ss_hot with the resistor corner and gave 86 to 89 uA at 0.3 V. A wide cascode with 0.2 V across its resistor gives 90.8 uA.
 
-Three attempts to bring the settling down to a few nanoseconds failed, each on the bias bench at tt and ss_hot. An hv nmos follower onto vbn, its gate set by a replica loop, wound up while the replica sat below its diode threshold and overshot by 150 to 540 mV at wake. A stronger boost with a weaker kick still ended in a 6 to 27 mV dip when the boost opened, because the gate join's channel charge reaches vbn before the dummy's does, and it settled in 11.3 ns. A kick ended by a vbn detector tripped only after the timer, and the 110 mV overshoot came from the pmos gate line recovering after the kick. The tails are within 1% 1 to 3 ns before vbn itself settles, but the boost-end dip sets the figure. A bias line of its own for the sampler DAC sources, which carry about 41% of the gate area on vbn, is the next step.
+Three attempts to bring the settling down to a few nanoseconds failed, each on the bias bench at tt and ss_hot. An hv nmos follower onto vbn, its gate set by a replica loop, wound up while the replica sat below its diode threshold and overshot by 150 to 540 mV at wake. A stronger boost with a weaker kick still ended in a 6 to 27 mV dip when the boost opened, because the gate join's channel charge reaches vbn before the dummy's does, and it settled in 11.3 ns. A kick ended by a vbn detector tripped only after the timer, and the 110 mV overshoot came from the pmos gate line recovering after the kick. The tails are within 1% 1 to 3 ns before vbn itself settles, but the boost-end dip sets the figure.
+
+The boost now starts at pd release. Its joins to vbn stay closed in pd, where a small latch holds pgate at VCC so that the joined slices cannot leak into the vbn pull-down (39 uA without it). The kick is half as strong and shorter, so pgate stays above about 0.65 V at tt. The join gates fall over about 12 ns, so their channel charge drains into the slices while they still conduct, and a 63 um dummy ramps with them. The tails settle 6.3 to 12.5 ns after pd release and 6.7 to 10.8 ns after power-up, and the overshoot fell from 26 to 194 mV to 0.8 to 22 mV (bench ``bias``). Three more attempts missed a few nanoseconds. A kick ended by a current comparator on vbn tripped 1 to 2 ns after the timer and gave no kick at power-up, where its reference was not up. A fast boost end with a dummy balanced to 2 mV at one width only, and the rest decayed with the reference's own 15 to 20 ns. Twenty-five slices overshot by 39 mV at ss_hot, where the slices' pmos run near triode and their gate-drain capacitance pulls pgate down as the slices' drains fall, which also sets the 12.5 ns left at ss_hot. The kick's charge also depends on the corner (9 mA peak at ss_hot against 31 mA at ff_cold). A bias line of its own for the sampler DAC sources, which carry about 41% of the gate area on vbn, is the next step.
 
 ctle
 ----
@@ -129,10 +131,12 @@ The bench driver parked at the zero level charged its 100 nF couplers to -0.4 V 
 
 With Sparse 1.3 the whole lane ran at about 240 s of one core per simulated ns once its clocks ran. KLU and a 1 Tohm shunt on every node, which keeps the matrix regular where the deserialiser's dynamic nodes float, bring that to about 70 s/ns. With a 5 ps maximum step the trapezoidal rule still let an npn13G2 thermal node run to NaN at the same instant of the lane deck (12.16 ns, in the clock's cml2cmos) with either solver, with tighter tolerances and with 50 Newton iterations a step, and Gear failed earlier with a singular matrix at the divider reset. A 3 ps maximum step runs through, so the lane and sampler decks use it.
 
-Trapezoid bench clocks put four source corners into every clock period of each of the four clock pins, and ngspice cuts its step to a tenth of the gap at every corner, so the lane ran at about 1.7 ps a step on average. The clocks are now a fundamental and a third harmonic, with the same crossings and 13 V/ns at the crossing, and the lane deck reaches the 3 ps limit between data edges. Once the clock no longer cut the step, the front-end deck at 5 ps stopped at 3.2 ns with a thermal node at NaN in a select override diode, with ``xmu=0.4`` and with Gear as well, so every deck of the lane bench now runs at 3 ps.
+Trapezoid bench clocks put four source corners into every clock period of each of the four clock pins, and ngspice cuts its step to a tenth of the gap at every corner, so the lane ran at about 1.7 ps a step on average. The clocks are now a fundamental and a third harmonic, with the same crossings and 13 V/ns at the crossing, and the lane deck reaches the 3 ps limit between data edges. Once the clock no longer cut the step, the front-end deck at 5 ps stopped at 3.2 ns with a thermal node at NaN in a select override diode, with ``xmu=0.4`` and with Gear as well. Every deck of the lane bench runs at a 4 ps maximum step, which the decks reach between data edges. At 4 ps the front end cost 20% less than at 3 ps over its first 12 ns.
 
 The first threshold measurement read the sampler's decisions on a slow ramp and expected one turn from 0 to 1. Near the threshold each decision leans on the one before, so the decisions alternate over a band of 7.5 to 11 mV. The threshold is now taken midway between the first one and the last zero, and the band is printed.
 
 The interpolator's shifters still move the sampling phase by about half a code step in the second clock period after a code change, so a crossing read in a fixed window sometimes fell outside it. Each code is now read at its last crossing before the next code starts.
 
 The first word alignment took the word latency as zero and would have compared each word with bits 64 UI away. The bench now tries every PRBS7 offset and keeps the unique best. The latency at tt is about 124 UI from a bit's launch to the rx_clk edge that reads its word.
+
+The first lane deck waited 11.5 ns for the bias before the first bit and ran 248 bits, 28 ns at every corner. The bits now run from 2 ns, and div_rst is released so that the compared words hold bits sent 1 ns after vbn settled in the corner's front-end deck, which ends the deck 12.5 ns after that point (20.7 to 28.3 ns over the corners). The first try compared the second and third words after the release, and the second word had 4 errors at tt, in its oldest bits, which passed the demux while its dividers were still starting. The word clock's first edge after the release comes 3.0 to 3.65 ns later over the corners, and a word always holds the bits sent from 4.5 ns before its edge, so the second word's oldest bits always meet that start. The bench now compares the third and fourth words.
