@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 
-.PHONY: setup lane lane-corners model channel test unit signoff pending plots clean
+.PHONY: setup lane crossed model channel test unit signoff pending plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -11,17 +11,16 @@ setup:
 lane: setup
 	signoff sim $(CONFIG) lane --corner tt
 
-# the transistor lane at every corner, one ngspice thread each, about 40 CPU-minutes a corner
-lane-corners: setup
-	@mkdir -p build
-	@status=0; pids=""; \
-	for corner in tt ss_hot ss_cold ff_cold; do \
-	  LANE_CORNERS=all signoff sim $(CONFIG) lane --corner $$corner --out build/lane-$$corner > build/lane-$$corner.log 2>&1 & \
-	  pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in tt ss_hot ss_cold ff_cold; do echo "== $$corner"; grep -v '^lane:' build/lane-$$corner.log; done; \
-	exit $$status
+# the block benches once at each crossed corner, outside CI
+CROSSED_BENCHES := term ctle bias selforce sampler dfe divider cml2cmos deser interp
+CROSSED_CORNERS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
+crossed: setup
+	@mkdir -p build/crossed
+	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 --out build/crossed/$$bench-$$corner \
+	    > build/crossed/$$bench-$$corner.log 2>&1 || status=1; \
+	  grep -v '^Not a sign-off' build/crossed/$$bench-$$corner.log; \
+	done; done; exit $$status
 
 model: setup
 	signoff sim $(CONFIG) model --corner tt

@@ -4,7 +4,6 @@
 import argparse
 import hashlib
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -23,8 +22,9 @@ EDGE = 20e-12
 STEP = 1e-12
 # At 5 ps the trapezoidal steps let an npn13G2 thermal node run to NaN ("temperature limiting
 # function received NaN" or "timestep too small") in the whole lane and in the front end, with
-# either solver, once the smooth clocks no longer cut the step.
-MAX_STEP = 3e-12
+# either solver, once the smooth clocks no longer cut the step. The decks reach this limit
+# between data edges, so it sets their cost.
+MAX_STEP = 4e-12
 SEED = 0x7F
 LOGIC_SEED = 1
 # input noise of the statistical eye, to which the sampler's own noise is added
@@ -35,12 +35,10 @@ MONITOR_TAP_RATIO = 1.25
 # start-up from zero
 # The whole lane has no DC operating point, so every deck starts with uic from zero
 # and ramps the supplies, IREF and the common modes in over RAMP. The bias brings every
-# tail within 1% 10 to 16 ns after power-up, so block measurements begin at SETTLE, and
-# the lane releases div_rst at RESET_SETTLE, which puts its first compared bit after it.
+# tail within 1% 6.7 to 10.8 ns after power-up, so block measurements begin at SETTLE.
 RAMP = 1e-9
 IREF = 50e-6
-SETTLE = 16e-9
-RESET_SETTLE = 11.5e-9
+SETTLE = 12e-9
 CLOCK_SWING = 0.3
 DATA_SWING = 0.4
 
@@ -52,11 +50,22 @@ TAIL_FIT = 16
 TAIL_EXTEND = 400
 
 # lane deck timing
-RESET_RELEASE = RESET_SETTLE + PERIOD / 4
-FIRST_BIT = RESET_RELEASE + 8 * PERIOD
-# The last compared word is read about 0.3 ns later at ss_hot than at tt, so the bits run on past it.
-LANE_BITS = 248
-SETTLE_BITS = 8
+# The bits start soon after the ramp and run through the bias start-up. The lane compares the
+# first two whole words whose bits were all sent SETTLE_MARGIN after vbn settled in the corner's
+# front-end deck, which reads vbn on fewer tails than the lane. div_rst is released so that the
+# third word after the release is the first of them. The first word holds bits shifted in before
+# the dividers ran, and the oldest bits of the second passed the demux while its dividers were
+# starting (4 errors at tt). At every corner the word clock reads the bits sent from WORD_LEAD
+# before each falling edge of rx_clk, and its first falling edge comes at most RESET_TO_WORD
+# after the release (ss_hot). The release waits at least RELEASE_MIN, because the sampler clock
+# reaches its full swing only about 3 ns after power-up at tt.
+FIRST_BIT = 16 * PERIOD + UI / 2
+RELEASE_MIN = 4e-9
+SETTLE_MARGIN = 1e-9
+WORD_LEAD = 4.5e-9
+RESET_TO_WORD = 3.65e-9
+ALIGN_MARGIN = 0.1e-9
+READ_MARGIN = 0.25e-9
 WORD_BITS = 64
 WORD_PERIOD = 32 * PERIOD
 MIN_LATENCY_BITS = WORD_BITS
@@ -577,7 +586,8 @@ def model_stage(corner):
     })
     return figures, {"p": p16, "t": t16, "code": code, "tap_code": tap_code, "h": h,
                      "t_sample": t_sample, "aperture": aperture, "table": table, "instants": instants,
-                     "peak": peak, "tap_step": tap_step, "offset": -threshold0}
+                     "peak": peak, "tap_step": tap_step, "offset": -threshold0,
+                     "settle": 1e-9 * figures["front_end_bias_settle_ns"], "noise": sigma_v}
 
 
 # Codes from the logic
@@ -592,7 +602,7 @@ def logic_stage(corner, trained):
 
     monitor_step = MONITOR_TAP_RATIO * trained["tap_step"]
     digest = hashlib.sha256((corner.folder / "model.npz").read_bytes())
-    digest.update(repr((trained["tap_step"], trained["offset"], monitor_step, LOGIC_SEED)).encode())
+    digest.update(repr((trained["tap_step"], trained["offset"], monitor_step, trained["noise"], LOGIC_SEED)).encode())
     sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "tests" / "logic").glob("*.*"))
     sources += [ROOT / "tacklane" / name for name in ("lane_model.py", "logic_train.py", "model.py", "measure.py", "prbs.py")]
     for path in sources:
@@ -606,7 +616,7 @@ def logic_stage(corner, trained):
         try:
             result = logic_train.train_with_logic(corner.folder / "model.npz", corner.folder / "logic",
                                                   trained["tap_step"], offset=trained["offset"], seed=LOGIC_SEED,
-                                                  monitor_step=monitor_step)
+                                                  monitor_step=monitor_step, noise=trained["noise"])
         except logic_train.TrainingError as error:
             fail(f"rx_logic did not train the lane: {error}")
         log(f"rx_logic trained the lane model in {result['cpu_s']:.0f} CPU-s")
@@ -678,7 +688,16 @@ def lane_levels(corner, code, tap_code, trims):
     return levels
 
 
-def lane_deck(corner, bits, code, tap_code, trims):
+def lane_timeline(settle):
+    """First bit to compare from, div_rst release and stop time of a lane whose vbn settled at settle."""
+    compare_from = settle + SETTLE_MARGIN
+    release = compare_from + WORD_LEAD - 2 * WORD_PERIOD + ALIGN_MARGIN
+    release = PERIOD * np.ceil((max(release, RELEASE_MIN) - PERIOD / 4) / PERIOD) + PERIOD / 4
+    stop = release + RESET_TO_WORD + 3 * WORD_PERIOD + READ_MARGIN
+    return compare_from, release, stop
+
+
+def lane_deck(corner, bits, code, tap_code, trims, release):
     stop = FIRST_BIT + len(bits) * UI
     lines = corner.preamble("transistor lane, PRBS7 at 16 Gb/s")
     lines += supply_lines(corner) + clock_sources(corner)
@@ -686,9 +705,9 @@ def lane_deck(corner, bits, code, tap_code, trims):
     lines += control_sources(lane_levels(corner, code, tap_code, trims))
     edge = 25e-12
     lines += [
-        "* divider reset, held from power-up and released a fixed number of clocks before the first bit",
-        f"v_div_rst div_rst 0 pwl(0 0 {RAMP:.3e} {corner.vdd} {RESET_RELEASE - edge:.6e} {corner.vdd} "
-        f"{RESET_RELEASE + edge:.6e} 0)",
+        "* divider reset, held from power-up and released while ck is low",
+        f"v_div_rst div_rst 0 pwl(0 0 {RAMP:.3e} {corner.vdd} {release - edge:.6e} {corner.vdd} "
+        f"{release + edge:.6e} 0)",
         "* free-running reference clock",
         f"v_refclk refclk 0 pulse(0 {corner.vdd} 1n 100p 100p 3.9n 8n)",
         "* the lane",
@@ -718,27 +737,34 @@ def capture_margins(t, clock, data):
 
 
 def lane_stage(corner, trained):
-    bits = prbs.prbs7(LANE_BITS, seed=SEED)
+    compare_from, release, stop = lane_timeline(trained["settle"])
+    bits = prbs.prbs7(int(np.ceil((stop - FIRST_BIT) / UI)), seed=SEED)
     code, tap_code, h, trims = trained["code"], trained["tap_code"], trained["h"], trained["trims"]
-    lines, stop = lane_deck(corner, bits, code, tap_code, trims)
-    log(f"lane deck: {LANE_BITS} bits, code {code}, tap code {tap_code}, trims {trims}, {stop * 1e9:.1f} ns")
+    lines, stop = lane_deck(corner, bits, code, tap_code, trims, release)
+    log(f"lane deck: {len(bits)} bits, code {code}, tap code {tap_code}, trims {trims}, div_rst released at "
+        f"{release * 1e9:.2f} ns, bits compared from {compare_from * 1e9:.2f} ns, {stop * 1e9:.1f} ns")
     run_deck(corner, "lane", lines, minutes=75)
     t, fast = read_table(corner.folder / "lane_fast.txt", FAST_NAMES + ["icc", "idd"])
     t_out, out = read_table(corner.folder / "lane_out.txt", OUTPUTS)
-    figures = {"bits_simulated": LANE_BITS}
+    figures = {"bits_simulated": len(bits)}
 
     # capture words at the middle of each word clock period
     threshold = corner.vdd / 2
     word_edges = crossings(t_out, out["rx_clk"] - threshold, -1)
-    word_edges = word_edges[word_edges > RESET_RELEASE]
+    word_edges = word_edges[word_edges > release]
+    clock = fast["cka"] - fast["ckab"]
+    before = (t > release - 1e-9) & (t < release)
+    if np.ptp(clock[before]) < CLOCK_SWING or crossings(t[before], clock[before], +1).size < 7:
+        fail("the sampler clock did not run at full swing for the nanosecond before div_rst was released")
     if not word_edges.size:
         fail("rx_clk never ran after the divider reset")
     words = [[int(np.interp(edge, t_out, out[f"rx_data{n}"]) > threshold) for n in range(64)]
              for edge in word_edges]
 
-    # align at every PRBS7 offset, using words whose bits were all sent after the settling bits
+    # align at every PRBS7 offset, using words whose bits were all sent after vbn settled
     positions = measure.word_bit_positions(**WORD_MAPPING)
-    earliest = FIRST_BIT + (SETTLE_BITS + MIN_LATENCY_BITS) * UI
+    first_allowed = int(np.ceil((compare_from - FIRST_BIT) / UI))
+    earliest = FIRST_BIT + (first_allowed + MIN_LATENCY_BITS) * UI
     usable = [w for w, edge in enumerate(word_edges) if edge >= earliest]
     if len(usable) < 2:
         fail(f"only {len(usable)} whole words of settled bits were captured")
@@ -747,7 +773,7 @@ def lane_stage(corner, trained):
             fail(f"word clock period before word {w} is {(word_edges[w] - word_edges[w - 1]) * 1e9:.3f} ns")
     # Bit k of the run is bit k + 127 of a PRBS7 stream that starts one period earlier, so
     # every offset can be tried even where it would reach back before the first bit.
-    extended = prbs.prbs7(LANE_BITS + prbs.PERIOD, seed=SEED)
+    extended = prbs.prbs7(len(bits) + prbs.PERIOD, seed=SEED)
     newest = int((word_edges[usable[0]] - FIRST_BIT) / UI) - MIN_LATENCY_BITS + prbs.PERIOD
     candidates = range(newest - prbs.PERIOD + 1, newest + 1)
     while True:
@@ -759,10 +785,10 @@ def lane_stage(corner, trained):
             log(f"word {usable[0]} gives no unique alignment ({tie})")
             first = -prbs.PERIOD
         first -= prbs.PERIOD
-        if first >= SETTLE_BITS:
+        if first >= first_allowed:
             break
 
-        # drop a word that holds settling bits and align again
+        # drop a word that holds bits sent before vbn settled and align again
         usable = usable[1:]
         candidates = range(candidates.start + WORD_BITS, candidates.stop + WORD_BITS)
         if len(usable) < 2:
@@ -793,7 +819,7 @@ def lane_stage(corner, trained):
     odd_edges = crossings(t, fast["ckb"] - fast["ckbb"], -1) + aperture
     instants = np.sort(np.concatenate([even_edges, odd_edges]))
     index = np.rint((instants - FIRST_BIT - trained["t_sample"]) / UI).astype(int)
-    keep = (index >= SETTLE_BITS) & (index < len(bits) - 1) & (instants < stop - UI)
+    keep = (instants >= compare_start) & (index < len(bits) - 1) & (instants < stop - UI)
     instants, index = instants[keep], index[keep]
     if index.size < 127:
         fail(f"only {index.size} settled sampling instants in the lane run")
@@ -843,13 +869,6 @@ def main():
     args = parser.parse_args()
     corner = Corner()
     log(f"corner {corner.name}: vcc {corner.vcc} V, vdd {corner.vdd} V")
-
-    # The whole lane costs about 40 CPU-minutes a corner, so CI runs it at tt alone and
-    # make lane-corners runs the other three. A corner left out ends here without figures.
-    corners = os.environ.get("LANE_CORNERS", "tt").split(",")
-    if args.stop_after != "model" and corners != ["all"] and corner.name not in corners:
-        fail(f"the transistor lane is not run at {corner.name} here (LANE_CORNERS={','.join(corners)}); "
-             "make lane-corners runs it")
     figures, trained = model_stage(corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

@@ -60,17 +60,18 @@ def _check_result(result, log):
         raise TrainingError(f"the training did not finish: it stopped in {state}, see {log}")
 
 
-def train_with_logic(npz_path, work_dir, tap_step, offset=0.0, seed=1, monitor_step=None):
+def train_with_logic(npz_path, work_dir, tap_step, offset=0.0, seed=1, monitor_step=None, noise=None):
     """Train the lane model of one corner with rx_logic on Icarus.
 
     npz_path is the model bench's model.npz (t16, p16, instants, ui). tap_step
     is the lane's tap DAC step (V) and offset the static offset of every
     sampler (V, added to the input, so minus the threshold at trim code 0).
-    monitor_step is the monitor's threshold step (V), 2.5 mV unless given.
+    monitor_step is the monitor's threshold step (V), 2.5 mV unless given,
+    and noise the rms noise at the sampler input (V), 2 mV unless given.
     The logic is built once in work_dir and each call runs the cocotb case
     lane_training there. Returns a dict of the trained codes, E and run time,
     or raises TrainingError. code and lane_code hold the same interpolator
-    code, and trims are in 1 mV steps added to each sampler's input (-31 to 31),
+    code, and trims are in 2 mV steps added to each sampler's input (-31 to 31),
     as the TRIM register reads them.
     """
     started_wall, started_cpu = time.time(), _cpu_seconds()
@@ -109,6 +110,8 @@ def train_with_logic(npz_path, work_dir, tap_step, offset=0.0, seed=1, monitor_s
                    "LANE_TRAINING_RESULT": str(result_path)}
     if monitor_step is not None:
         environment["LANE_TRAINING_MONITOR_STEP"] = repr(float(monitor_step))
+    if noise is not None:
+        environment["LANE_TRAINING_NOISE"] = repr(float(noise))
     print(f"logic training: {npz_path}, tap step {1e3 * tap_step:.3f} mV, offset {1e3 * offset:.3f} mV, "
           f"seed {seed}", flush=True)
     try:

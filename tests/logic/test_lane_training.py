@@ -69,7 +69,7 @@ def lane_from_environment():
     offset = float(os.environ["LANE_TRAINING_OFFSET"])
     monitor_step = float(os.environ.get("LANE_TRAINING_MONITOR_STEP", lane_model.MONITOR_STEP))
     return lane_model.Lane(npz["p16"], npz["t16"], instants, ui=float(npz["ui"]), offsets=(offset,) * 5,
-                           noise=lane_model.NOISE, jitter=lane_model.JITTER,
+                           noise=float(os.environ.get("LANE_TRAINING_NOISE", lane_model.NOISE)), jitter=lane_model.JITTER,
                            seed=int(os.environ["LANE_TRAINING_SEED"]),
                            tap_step=float(os.environ["LANE_TRAINING_TAP_STEP"]), monitor_step=monitor_step)
 
