@@ -40,7 +40,7 @@ xu2 vcc vcc c2 vss npn13G2 Nx={pairs}
 .ends pairload
 
 * run timing, set again by the control section for each rate
-.param period=125p cycles=5 offset=85p rate_high=0
+.param period=125p cycles=3 offset=85p rate_high=0
 .param dwell={cycles*period+period/64} start={8*period+offset} ramp=40p
 
 * supplies, current meters and bias
@@ -77,30 +77,28 @@ rqn srcqn ckqn 50
 * step the code through all 64 codes and back to code 0
 * Each step lands about 30 ps after an output rising edge, and the dwell is one 64th
 * of a period longer than whole periods, so every step keeps that place as the phase
-* turns. A code is read on the last rising edge before the next step, 0.6 ns or more
-* after it, because the level shifters release the old side of a cell about 0.5 ns
-* after the step. At codes 16, 32, 48 and 0 the weight steps first and the sign
-* follows one dwell later, once its weight is zero. Codes 1, 17, 33 and 49 move the
-* first cell into a pair that carried no current and settle slower, so each holds
-* for three dwells.
-vw0 w0 0 pwl(0 0 {start+1*dwell} 0 {start+1*dwell+ramp} {vdd} {start+37*dwell} {vdd} {start+37*dwell+ramp} 0 {start+39*dwell} 0 {start+39*dwell+ramp} {vdd} {start+75*dwell} {vdd} {start+75*dwell+ramp} 0)
-vw1 w1 0 pwl(0 0 {start+4*dwell} 0 {start+4*dwell+ramp} {vdd} {start+36*dwell} {vdd} {start+36*dwell+ramp} 0 {start+42*dwell} 0 {start+42*dwell+ramp} {vdd} {start+74*dwell} {vdd} {start+74*dwell+ramp} 0)
-vw2 w2 0 pwl(0 0 {start+5*dwell} 0 {start+5*dwell+ramp} {vdd} {start+35*dwell} {vdd} {start+35*dwell+ramp} 0 {start+43*dwell} 0 {start+43*dwell+ramp} {vdd} {start+73*dwell} {vdd} {start+73*dwell+ramp} 0)
-vw3 w3 0 pwl(0 0 {start+6*dwell} 0 {start+6*dwell+ramp} {vdd} {start+34*dwell} {vdd} {start+34*dwell+ramp} 0 {start+44*dwell} 0 {start+44*dwell+ramp} {vdd} {start+72*dwell} {vdd} {start+72*dwell+ramp} 0)
-vw4 w4 0 pwl(0 0 {start+7*dwell} 0 {start+7*dwell+ramp} {vdd} {start+33*dwell} {vdd} {start+33*dwell+ramp} 0 {start+45*dwell} 0 {start+45*dwell+ramp} {vdd} {start+71*dwell} {vdd} {start+71*dwell+ramp} 0)
-vw5 w5 0 pwl(0 0 {start+8*dwell} 0 {start+8*dwell+ramp} {vdd} {start+32*dwell} {vdd} {start+32*dwell+ramp} 0 {start+46*dwell} 0 {start+46*dwell+ramp} {vdd} {start+70*dwell} {vdd} {start+70*dwell+ramp} 0)
-vw6 w6 0 pwl(0 0 {start+9*dwell} 0 {start+9*dwell+ramp} {vdd} {start+31*dwell} {vdd} {start+31*dwell+ramp} 0 {start+47*dwell} 0 {start+47*dwell+ramp} {vdd} {start+69*dwell} {vdd} {start+69*dwell+ramp} 0)
-vw7 w7 0 pwl(0 0 {start+10*dwell} 0 {start+10*dwell+ramp} {vdd} {start+30*dwell} {vdd} {start+30*dwell+ramp} 0 {start+48*dwell} 0 {start+48*dwell+ramp} {vdd} {start+68*dwell} {vdd} {start+68*dwell+ramp} 0)
-vw8 w8 0 pwl(0 0 {start+11*dwell} 0 {start+11*dwell+ramp} {vdd} {start+29*dwell} {vdd} {start+29*dwell+ramp} 0 {start+49*dwell} 0 {start+49*dwell+ramp} {vdd} {start+67*dwell} {vdd} {start+67*dwell+ramp} 0)
-vw9 w9 0 pwl(0 0 {start+12*dwell} 0 {start+12*dwell+ramp} {vdd} {start+28*dwell} {vdd} {start+28*dwell+ramp} 0 {start+50*dwell} 0 {start+50*dwell+ramp} {vdd} {start+66*dwell} {vdd} {start+66*dwell+ramp} 0)
-vw10 w10 0 pwl(0 0 {start+13*dwell} 0 {start+13*dwell+ramp} {vdd} {start+27*dwell} {vdd} {start+27*dwell+ramp} 0 {start+51*dwell} 0 {start+51*dwell+ramp} {vdd} {start+65*dwell} {vdd} {start+65*dwell+ramp} 0)
-vw11 w11 0 pwl(0 0 {start+14*dwell} 0 {start+14*dwell+ramp} {vdd} {start+26*dwell} {vdd} {start+26*dwell+ramp} 0 {start+52*dwell} 0 {start+52*dwell+ramp} {vdd} {start+64*dwell} {vdd} {start+64*dwell+ramp} 0)
-vw12 w12 0 pwl(0 0 {start+15*dwell} 0 {start+15*dwell+ramp} {vdd} {start+25*dwell} {vdd} {start+25*dwell+ramp} 0 {start+53*dwell} 0 {start+53*dwell+ramp} {vdd} {start+63*dwell} {vdd} {start+63*dwell+ramp} 0)
-vw13 w13 0 pwl(0 0 {start+16*dwell} 0 {start+16*dwell+ramp} {vdd} {start+24*dwell} {vdd} {start+24*dwell+ramp} 0 {start+54*dwell} 0 {start+54*dwell+ramp} {vdd} {start+62*dwell} {vdd} {start+62*dwell+ramp} 0)
-vw14 w14 0 pwl(0 0 {start+17*dwell} 0 {start+17*dwell+ramp} {vdd} {start+23*dwell} {vdd} {start+23*dwell+ramp} 0 {start+55*dwell} 0 {start+55*dwell+ramp} {vdd} {start+61*dwell} {vdd} {start+61*dwell+ramp} 0)
-vw15 w15 0 pwl(0 0 {start+18*dwell} 0 {start+18*dwell+ramp} {vdd} {start+20*dwell} {vdd} {start+20*dwell+ramp} 0 {start+56*dwell} 0 {start+56*dwell+ramp} {vdd} {start+58*dwell} {vdd} {start+58*dwell+ramp} 0)
-vsigni signi 0 pwl(0 {vdd} {start+19*dwell} {vdd} {start+19*dwell+ramp} 0 {start+57*dwell} 0 {start+57*dwell+ramp} {vdd})
-vsignq signq 0 pwl(0 {vdd} {start+38*dwell} {vdd} {start+38*dwell+ramp} 0 {start+76*dwell} 0 {start+76*dwell+ramp} {vdd})
+* turns. A code is read on the last rising edge before the next step. At 8 GHz the
+* dwell is three periods, so that the falling edge before the read edge, which sets
+* the duty, also comes after the step has settled. At codes 16, 32, 48 and 0 the
+* weight steps first and the sign follows one dwell later, once its weight is zero.
+vw0 w0 0 pwl(0 0 {start+1*dwell} 0 {start+1*dwell+ramp} {vdd} {start+33*dwell} {vdd} {start+33*dwell+ramp} 0 {start+35*dwell} 0 {start+35*dwell+ramp} {vdd} {start+67*dwell} {vdd} {start+67*dwell+ramp} 0)
+vw1 w1 0 pwl(0 0 {start+2*dwell} 0 {start+2*dwell+ramp} {vdd} {start+32*dwell} {vdd} {start+32*dwell+ramp} 0 {start+36*dwell} 0 {start+36*dwell+ramp} {vdd} {start+66*dwell} {vdd} {start+66*dwell+ramp} 0)
+vw2 w2 0 pwl(0 0 {start+3*dwell} 0 {start+3*dwell+ramp} {vdd} {start+31*dwell} {vdd} {start+31*dwell+ramp} 0 {start+37*dwell} 0 {start+37*dwell+ramp} {vdd} {start+65*dwell} {vdd} {start+65*dwell+ramp} 0)
+vw3 w3 0 pwl(0 0 {start+4*dwell} 0 {start+4*dwell+ramp} {vdd} {start+30*dwell} {vdd} {start+30*dwell+ramp} 0 {start+38*dwell} 0 {start+38*dwell+ramp} {vdd} {start+64*dwell} {vdd} {start+64*dwell+ramp} 0)
+vw4 w4 0 pwl(0 0 {start+5*dwell} 0 {start+5*dwell+ramp} {vdd} {start+29*dwell} {vdd} {start+29*dwell+ramp} 0 {start+39*dwell} 0 {start+39*dwell+ramp} {vdd} {start+63*dwell} {vdd} {start+63*dwell+ramp} 0)
+vw5 w5 0 pwl(0 0 {start+6*dwell} 0 {start+6*dwell+ramp} {vdd} {start+28*dwell} {vdd} {start+28*dwell+ramp} 0 {start+40*dwell} 0 {start+40*dwell+ramp} {vdd} {start+62*dwell} {vdd} {start+62*dwell+ramp} 0)
+vw6 w6 0 pwl(0 0 {start+7*dwell} 0 {start+7*dwell+ramp} {vdd} {start+27*dwell} {vdd} {start+27*dwell+ramp} 0 {start+41*dwell} 0 {start+41*dwell+ramp} {vdd} {start+61*dwell} {vdd} {start+61*dwell+ramp} 0)
+vw7 w7 0 pwl(0 0 {start+8*dwell} 0 {start+8*dwell+ramp} {vdd} {start+26*dwell} {vdd} {start+26*dwell+ramp} 0 {start+42*dwell} 0 {start+42*dwell+ramp} {vdd} {start+60*dwell} {vdd} {start+60*dwell+ramp} 0)
+vw8 w8 0 pwl(0 0 {start+9*dwell} 0 {start+9*dwell+ramp} {vdd} {start+25*dwell} {vdd} {start+25*dwell+ramp} 0 {start+43*dwell} 0 {start+43*dwell+ramp} {vdd} {start+59*dwell} {vdd} {start+59*dwell+ramp} 0)
+vw9 w9 0 pwl(0 0 {start+10*dwell} 0 {start+10*dwell+ramp} {vdd} {start+24*dwell} {vdd} {start+24*dwell+ramp} 0 {start+44*dwell} 0 {start+44*dwell+ramp} {vdd} {start+58*dwell} {vdd} {start+58*dwell+ramp} 0)
+vw10 w10 0 pwl(0 0 {start+11*dwell} 0 {start+11*dwell+ramp} {vdd} {start+23*dwell} {vdd} {start+23*dwell+ramp} 0 {start+45*dwell} 0 {start+45*dwell+ramp} {vdd} {start+57*dwell} {vdd} {start+57*dwell+ramp} 0)
+vw11 w11 0 pwl(0 0 {start+12*dwell} 0 {start+12*dwell+ramp} {vdd} {start+22*dwell} {vdd} {start+22*dwell+ramp} 0 {start+46*dwell} 0 {start+46*dwell+ramp} {vdd} {start+56*dwell} {vdd} {start+56*dwell+ramp} 0)
+vw12 w12 0 pwl(0 0 {start+13*dwell} 0 {start+13*dwell+ramp} {vdd} {start+21*dwell} {vdd} {start+21*dwell+ramp} 0 {start+47*dwell} 0 {start+47*dwell+ramp} {vdd} {start+55*dwell} {vdd} {start+55*dwell+ramp} 0)
+vw13 w13 0 pwl(0 0 {start+14*dwell} 0 {start+14*dwell+ramp} {vdd} {start+20*dwell} {vdd} {start+20*dwell+ramp} 0 {start+48*dwell} 0 {start+48*dwell+ramp} {vdd} {start+54*dwell} {vdd} {start+54*dwell+ramp} 0)
+vw14 w14 0 pwl(0 0 {start+15*dwell} 0 {start+15*dwell+ramp} {vdd} {start+19*dwell} {vdd} {start+19*dwell+ramp} 0 {start+49*dwell} 0 {start+49*dwell+ramp} {vdd} {start+53*dwell} {vdd} {start+53*dwell+ramp} 0)
+vw15 w15 0 pwl(0 0 {start+16*dwell} 0 {start+16*dwell+ramp} {vdd} {start+18*dwell} {vdd} {start+18*dwell+ramp} 0 {start+50*dwell} 0 {start+50*dwell+ramp} {vdd} {start+52*dwell} {vdd} {start+52*dwell+ramp} 0)
+vsigni signi 0 pwl(0 {vdd} {start+17*dwell} {vdd} {start+17*dwell+ramp} 0 {start+51*dwell} 0 {start+51*dwell+ramp} {vdd})
+vsignq signq 0 pwl(0 {vdd} {start+34*dwell} {vdd} {start+34*dwell+ramp} 0 {start+68*dwell} 0 {start+68*dwell+ramp} {vdd})
 
 * rate bit and divider reset
 vrate rate 0 {rate_high*vdd}
@@ -139,25 +137,21 @@ let boundary_worst = 0
 let slips = 0
 let slot = vector(65)
 let window_first = vector(4)
-let extra = 0
 let code = 0
 while code < 65
-  if code - 16*floor(code/16) = 1
-    let extra = extra + 2
-  end
-  let slot[$&code] = code + floor(code/16) + extra
+  let slot[$&code] = code + floor(code/16)
   let code = code + 1
 end
-let window_first[0] = 17
-let window_first[1] = 36
-let window_first[2] = 55
-let window_first[3] = 74
+let window_first[0] = 15
+let window_first[1] = 32
+let window_first[2] = 49
+let window_first[3] = 66
 let periods = vector(2)
 let periods[0] = 125e-12
 let periods[1] = 250e-12
 let cycles = vector(2)
-let cycles[0] = 5
-let cycles[1] = 3
+let cycles[0] = 3
+let cycles[1] = 1
 let offsets = vector(2)
 let offsets[0] = 85e-12
 let offsets[1] = 100e-12
@@ -176,7 +170,7 @@ while run < 2
   let tper = periods[$&run]
   let tdwell = cycles[$&run]*tper + tper/64
   let tstart = 8*tper + offsets[$&run]
-  let tstop = tstart + 77*tdwell
+  let tstop = tstart + 69*tdwell
   let cyc = cycles[$&run]
   let toffset = offsets[$&run]
   alterparam period = $&tper

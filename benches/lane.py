@@ -35,10 +35,10 @@ MONITOR_TAP_RATIO = 1.25
 # start-up from zero
 # The whole lane has no DC operating point, so every deck starts with uic from zero
 # and ramps the supplies, IREF and the common modes in over RAMP. The bias brings every
-# tail within 1% 6.7 to 10.8 ns after power-up, so block measurements begin at SETTLE.
+# tail within 1% 10 to 16 ns after power-up, so block measurements begin at SETTLE.
 RAMP = 1e-9
 IREF = 50e-6
-SETTLE = 12e-9
+SETTLE = 16e-9
 CLOCK_SWING = 0.3
 DATA_SWING = 0.4
 
@@ -55,15 +55,17 @@ TAIL_EXTEND = 400
 # front-end deck, which reads vbn on fewer tails than the lane. div_rst is released so that the
 # third word after the release is the first of them. The first word holds bits shifted in before
 # the dividers ran, and the oldest bits of the second passed the demux while its dividers were
-# starting (4 errors at tt). At every corner the word clock reads the bits sent from WORD_LEAD
-# before each falling edge of rx_clk, and its first falling edge comes at most RESET_TO_WORD
-# after the release (ss_hot). The release waits at least RELEASE_MIN, because the sampler clock
-# reaches its full swing only about 3 ns after power-up at tt.
+# starting (4 errors at tt). The k-th word's oldest bit was sent k - 1 word periods less
+# WORD_LEAD after the release or later, and the k-th word is read at most RESET_TO_WORD plus
+# k - 1 word periods after it. Over the corners the first word comes 3.0 to 4.14 ns after the
+# release, one shift later at ss_hot with an early release, and WORD_LEAD, the latency less
+# that time, is 4.0 to 4.5 ns. The sampler clock reaches its full swing 4 to 7 ns after power-up,
+# and the release comes CLOCK_MARGIN after it does in the front-end deck.
 FIRST_BIT = 16 * PERIOD + UI / 2
-RELEASE_MIN = 4e-9
+CLOCK_MARGIN = 1.5e-9
 SETTLE_MARGIN = 1e-9
 WORD_LEAD = 4.5e-9
-RESET_TO_WORD = 3.65e-9
+RESET_TO_WORD = 4.2e-9
 ALIGN_MARGIN = 0.1e-9
 READ_MARGIN = 0.25e-9
 WORD_BITS = 64
@@ -126,6 +128,22 @@ def settle_time(t, v, start, stop, tolerance=0.01):
     outside = np.flatnonzero((np.abs(v - final) > tolerance * abs(final)) & (t < start))
     settled = float(t[outside[-1]]) if outside.size else float(t[0])
     return settled, float(np.max(np.abs(v[window] - final)) / abs(final))
+
+
+def full_swing(t, clock, moment):
+    """True if the clock swung CLOCK_SWING and crossed upward seven times over the nanosecond before moment."""
+    window = (t > moment - 1e-9) & (t < moment)
+    return bool(np.ptp(clock[window]) >= CLOCK_SWING and crossings(t[window], clock[window], +1).size >= 7)
+
+
+def clock_ready(t, clock, step=0.1e-9):
+    """First moment on a step grid from which the clock runs at full swing to the end of the record."""
+    moments = np.arange(1e-9, t[-1], step)
+    ready = [full_swing(t, clock, moment) for moment in moments]
+    if not ready[-1]:
+        fail("the sampler clock never ran at full swing")
+    last_short = len(ready) - 1 - ready[::-1].index(False) if False in ready else -1
+    return float(moments[last_short + 1])
 
 
 # Stimuli
@@ -348,7 +366,7 @@ def front_end_stage(corner):
     run_deck(corner, "front_end", lines, minutes=40)
     t, data = read_table(corner.folder / "front_end.txt", ["v", "even", "odd", "vbn", "pads", "sum"])
 
-    figures = {}
+    figures = {"front_end_clock_ready_ns": 1e9 * clock_ready(t, data["even"])}
     settled, ripple = settle_time(t, data["vbn"], begin, stop)
     figures["front_end_bias_settle_ns"] = 1e9 * settled
     figures["front_end_vbn_ripple_pct"] = 100 * ripple
@@ -394,8 +412,7 @@ def front_end_stage(corner):
     rising = crossings(t, data["even"], +1)
     falling = crossings(t, data["odd"], -1)
     even, odd = np.empty(64), np.empty(64)
-    # The code's shifters are still moving the phase by about half a step in the second period,
-    # so each code is read at its last crossing before the next code starts.
+    # Each code is read at its last crossing before the next code starts, 145 to 270 ps after its step.
     for code in range(64):
         window_start = begin + code * dwell + PERIOD
         window_stop = begin + (code + 1) * dwell + 20e-12
@@ -587,7 +604,8 @@ def model_stage(corner):
     return figures, {"p": p16, "t": t16, "code": code, "tap_code": tap_code, "h": h,
                      "t_sample": t_sample, "aperture": aperture, "table": table, "instants": instants,
                      "peak": peak, "tap_step": tap_step, "offset": -threshold0,
-                     "settle": 1e-9 * figures["front_end_bias_settle_ns"], "noise": sigma_v}
+                     "settle": 1e-9 * figures["front_end_bias_settle_ns"],
+                     "clock_ready": 1e-9 * figures["front_end_clock_ready_ns"], "noise": sigma_v}
 
 
 # Codes from the logic
@@ -688,11 +706,16 @@ def lane_levels(corner, code, tap_code, trims):
     return levels
 
 
-def lane_timeline(settle):
-    """First bit to compare from, div_rst release and stop time of a lane whose vbn settled at settle."""
+def lane_timeline(settle, clock_ready):
+    """First bit to compare from, div_rst release and stop time of the lane.
+
+    settle is the time at which vbn settled and clock_ready the time at which the sampler
+    clock ran at full swing, both in the corner's front-end deck.
+    """
     compare_from = settle + SETTLE_MARGIN
     release = compare_from + WORD_LEAD - 2 * WORD_PERIOD + ALIGN_MARGIN
-    release = PERIOD * np.ceil((max(release, RELEASE_MIN) - PERIOD / 4) / PERIOD) + PERIOD / 4
+    release = max(release, clock_ready + CLOCK_MARGIN)
+    release = PERIOD * np.ceil((release - PERIOD / 4) / PERIOD) + PERIOD / 4
     stop = release + RESET_TO_WORD + 3 * WORD_PERIOD + READ_MARGIN
     return compare_from, release, stop
 
@@ -737,7 +760,7 @@ def capture_margins(t, clock, data):
 
 
 def lane_stage(corner, trained):
-    compare_from, release, stop = lane_timeline(trained["settle"])
+    compare_from, release, stop = lane_timeline(trained["settle"], trained["clock_ready"])
     bits = prbs.prbs7(int(np.ceil((stop - FIRST_BIT) / UI)), seed=SEED)
     code, tap_code, h, trims = trained["code"], trained["tap_code"], trained["h"], trained["trims"]
     lines, stop = lane_deck(corner, bits, code, tap_code, trims, release)
@@ -752,9 +775,7 @@ def lane_stage(corner, trained):
     threshold = corner.vdd / 2
     word_edges = crossings(t_out, out["rx_clk"] - threshold, -1)
     word_edges = word_edges[word_edges > release]
-    clock = fast["cka"] - fast["ckab"]
-    before = (t > release - 1e-9) & (t < release)
-    if np.ptp(clock[before]) < CLOCK_SWING or crossings(t[before], clock[before], +1).size < 7:
+    if not full_swing(t, fast["cka"] - fast["ckab"], release):
         fail("the sampler clock did not run at full swing for the nanosecond before div_rst was released")
     if not word_edges.size:
         fail("rx_clk never ran after the divider reset")

@@ -13,7 +13,7 @@ bias
 
 With a plain diode-connected reference, whose drain sits at VGS (about 1.06 V), the unit tail carried only 88 uA at 0.3 V of drain voltage. The reference diode is now cascoded so that its drain sits near 0.4 V, in the middle of the tails' drain range.
 
-The first cut recharged vbn from its 600 uA reference alone. The line carries the gates of every tail and DAC source in the lane, about 50 pF, so a uic start of the whole lane had vbn at 0.73 V after 40 ns and no clock at the samplers. The bias now adds 60 boost units of the reference, with 15 times its current, for a fixed time after pd release or power-up, and a kick on the pmos gate line for the first 1 to 2 ns. That first boost brought every tail within 1% 9.6 to 14.9 ns after pd release over the corners (bench ``bias``).
+The first cut recharged vbn from its 600 uA reference alone. The line carries the gates of every tail and DAC source in the lane, about 50 pF, so a uic start of the whole lane had vbn at 0.73 V after 40 ns and no clock at the samplers. The bias now adds 60 boost units of the reference, with 15 times its current, for a fixed time after pd release or power-up, and a kick on the pmos gate line for the first 1 to 2 ns. The boost brings every tail within 1% 9.6 to 14.9 ns after pd release over the corners (bench ``bias``).
 
 The boost took several tries. A 40 um join switch limited the pull back to 9 mV/ns. Separate switches for the boost pmos and the boost diodes could not be timed closely enough, and 6 mA left unbalanced for about 100 ps stepped vbn by up to 23 mV. One drain switch at the slices' own node, which carries only the settling current, fixed that, and the boost diodes' gates join vbn through their own switch with a dummy, so their channel charge no longer pulls vbn down when they open.
 
@@ -23,7 +23,7 @@ A resistor-set diode drain moved 37 mV at ss_hot with the resistor corner and ga
 
 Three attempts to bring the settling down to a few nanoseconds failed, each on the bias bench at tt and ss_hot. An hv nmos follower onto vbn, its gate set by a replica loop, wound up while the replica sat below its diode threshold and overshot by 150 to 540 mV at wake. A stronger boost with a weaker kick still ended in a 6 to 27 mV dip when the boost opened, because the gate join's channel charge reaches vbn before the dummy's does, and it settled in 11.3 ns. A kick ended by a vbn detector tripped only after the timer, and the 110 mV overshoot came from the pmos gate line recovering after the kick. The tails are within 1% 1 to 3 ns before vbn itself settles, but the boost-end dip sets the figure.
 
-The boost now starts at pd release. Its joins to vbn stay closed in pd, where a small latch holds pgate at VCC so that the joined slices cannot leak into the vbn pull-down (39 uA without it). The kick is half as strong and shorter, so pgate stays above about 0.65 V at tt. The join gates fall over about 12 ns, so their channel charge drains into the slices while they still conduct, and a 63 um dummy ramps with them. The tails settle 6.3 to 12.5 ns after pd release and 6.7 to 10.8 ns after power-up, and the overshoot fell from 26 to 194 mV to 0.8 to 22 mV (bench ``bias``). Three more attempts missed a few nanoseconds. A kick ended by a current comparator on vbn tripped 1 to 2 ns after the timer and gave no kick at power-up, where its reference was not up. A fast boost end with a dummy balanced to 2 mV at one width only, and the rest decayed with the reference's own 15 to 20 ns. Twenty-five slices overshot by 39 mV at ss_hot, where the slices' pmos run near triode and their gate-drain capacitance pulls pgate down as the slices' drains fall, which also sets the 12.5 ns left at ss_hot. The kick's charge also depends on the corner (9 mA peak at ss_hot against 31 mA at ff_cold). A bias line of its own for the sampler DAC sources, which carry about 41% of the gate area on vbn, is the next step.
+A later version started the boost at pd release. Its joins to vbn stayed closed in pd, where a small latch held pgate at VCC so that the joined slices could not leak into the vbn pull-down (39 uA without it). The kick was half as strong and shorter, and the join gates fell over about 12 ns, so their channel charge drained into the slices while they still conducted, with a 63 um dummy ramping with them. The tails settled 6.3 to 12.5 ns after pd release and 6.7 to 10.8 ns after power-up, and the overshoot fell from 26 to 194 mV to 0.8 to 22 mV (bench ``bias``). It was not kept. The slices' 6 mA then ran until 16 to 18 ns after power-up at tt, inside the window where the lane bench reads the supply current, and the lane's energy read 8.88 instead of 8.2 pJ/bit. At the crossed corners its tails took 22.6 ns at ss_hot with best-case passives, whose short RC timer ends the boost early. Three more attempts missed a few nanoseconds. A kick ended by a current comparator on vbn tripped 1 to 2 ns after the timer and gave no kick at power-up, where its reference was not up. A fast boost end with a dummy balanced to 2 mV at one width only, and the rest decayed with the reference's own 15 to 20 ns. Twenty-five slices overshot by 39 mV at ss_hot, where the slices' pmos run near triode and their gate-drain capacitance pulls pgate down as the slices' drains fall, which also sets the 12.5 ns left at ss_hot. The kick's charge also depends on the corner (9 mA peak at ss_hot against 31 mA at ff_cold). A bias line of its own for the sampler DAC sources, which carry about 41% of the gate area on vbn, is the next step.
 
 ctle
 ----
@@ -43,7 +43,11 @@ With 1.2 V gates, the hv nmos steering switches left each unit cell in triode (7
 
 The first benches showed 3 to 4.6 ps of duty-cycle error that was not in the circuit. The clocks started at a rail, so the operating point left one side of every pair on, and npn self-heating (about 11 K/mW with a time constant of about 5 ns) held that offset through the transient. Every bench now starts its clocks from their common mode, and the error fell to 0.02 ps.
 
-Stepping the codes in one transient with two clock periods a code read each code about 1.5 codes early against separate transients, because a cell reaches its new side about 200 ps after a step and leaves the old one about 500 ps after it. The interpolator bench dwells five periods a code at 8 GHz and three at 4 GHz, and holds the first cell into a pair that carried no current for three dwells, because at ss_hot it settles in over 0.6 ns (``benches/interp_tb.sp``).
+Stepping the codes in one transient with two clock periods a code read each code about 1.5 codes early against separate transients, because a cell reaches its new side about 200 ps after a step and leaves the old one about 500 ps after it. The bench then dwelt five periods a code at 8 GHz, about 15 CPU-minutes a corner.
+
+The level shifters set that settling, and latching shifters reached only 0.41 ns at ss_hot, because an hv nmos passes about 28 uA/um with a 1.14 V gate. The second design drops them. Each weight and sign switch is an lv nmos driven straight from VDD logic, with an npn cascode over each switch group that holds the switches' drains near 0.5 V, and each summing node keeps a small keep-alive current, cancelled by a crossed dummy pair, so an emptied pair never turns fully off. Cross-coupled NAND drivers first moved a cell only 140 to 170 ps after its control edge at ss_hot, and codes read 145 ps after their step were 2.4 to 4.2 degrees short. Moving the late input to the top of each stack or widening the stacks made it worse (5.5 degrees). Skewed inverters now drive each pair, one stage with a weak pull-down to the I gate and two stages to the Q gate, so the gate that takes the cell is high before the other has fallen, and the cell moves about 100 ps after its edge. At a quadrant boundary the last cell left through a cascode carrying the 40 uA keep-alive with a 40 ps tail, so the keep-alive carries about 80 uA, and the sign switches use the same drivers. Every code stepped at 250 ps is within 0.86 degrees of its settled phase at ss_hot and 0.56 degrees or less at the other corners (a stepping deck of interp, clkbuf and div2 with 40 ps control edges). The interpolator bench dwells three periods a code at 8 GHz and one at 4 GHz, about 3 CPU-minutes a corner (``benches/interp_tb.sp``).
+
+The faster drivers load each weight pin with 12.4 fF and each sign pin with 24.2 fF, against 6.6 and 5.4 fF before. With 80 ps control edges instead of 40 ps, codes miss their phase by up to 3.6 degrees at ss_hot in the same deck, so the control pins need buffers near the interpolator that give about 40 ps edges where the codes are stepped every two clock periods. Training steps codes far more slowly, so the lane itself does not depend on it.
 
 Plain emitter followers could not make 20 ps edges into about 145 fF without more than 8 mA. Steered pull-downs driven by pilot followers now make 17.8 ps edges at 6.9 mA, which is still 0.9 mA over the block's budget.
 
@@ -135,8 +139,8 @@ Trapezoid bench clocks put four source corners into every clock period of each o
 
 The first threshold measurement read the sampler's decisions on a slow ramp and expected one turn from 0 to 1. Near the threshold each decision leans on the one before, so the decisions alternate over a band of 7.5 to 11 mV. The threshold is now taken midway between the first one and the last zero, and the band is printed.
 
-The interpolator's shifters still move the sampling phase by about half a code step in the second clock period after a code change, so a crossing read in a fixed window sometimes fell outside it. Each code is now read at its last crossing before the next code starts.
+The first interpolator's shifters still moved the sampling phase by about half a code step in the second clock period after a code change, so a crossing read in a fixed window sometimes fell outside it. Each code is now read at its last crossing before the next code starts, and the second interpolator has settled within a degree by then.
 
 The first word alignment took the word latency as zero and would have compared each word with bits 64 UI away. The bench now tries every PRBS7 offset and keeps the unique best. The latency at tt is about 124 UI from a bit's launch to the rx_clk edge that reads its word.
 
-The first lane deck waited 11.5 ns for the bias before the first bit and ran 248 bits, 28 ns at every corner. The bits now run from 2 ns, and div_rst is released so that the compared words hold bits sent 1 ns after vbn settled in the corner's front-end deck, which ends the deck 12.5 ns after that point (20.7 to 28.3 ns over the corners). The first try compared the second and third words after the release, and the second word had 4 errors at tt, in its oldest bits, which passed the demux while its dividers were still starting. The word clock's first edge after the release comes 3.0 to 3.65 ns later over the corners, and a word always holds the bits sent from 4.5 ns before its edge, so the second word's oldest bits always meet that start. The bench now compares the third and fourth words.
+The first lane deck waited 11.5 ns for the bias before the first bit and ran 248 bits, 28 ns at every corner. The bits now run from 2 ns, and div_rst is released so that the compared words hold bits sent 1 ns after vbn settled in the corner's front-end deck, which ends the deck 12.5 ns after that point (20.7 to 28.3 ns over the corners). The first try compared the second and third words after the release, and the second word had 4 errors at tt, in its oldest bits, which passed the demux while its dividers were still starting. The word clock's first edge after the release comes 3.0 to 3.65 ns later over the corners, and a word always holds the bits sent from 4.5 ns before its edge, so the second word's oldest bits always meet that start. The bench now compares the third and fourth words. With the faster bias, that rule put the release at about 2.7 ns at tt, before the sampler clock had come up, which it does 3.9 to 5.6 ns after power-up in the front-end deck and about 0.5 ns later in the whole lane, whose vbn carries more gates. A fixed floor of 4 ns still fell before full swing at tt and ss_hot, where the lane's check stopped the run. The release now comes 1.5 ns after the front-end deck's clock reaches full swing, and the lane checks its own clock over the nanosecond before the release.

@@ -29,37 +29,34 @@ cw_mid mid vss 2f
 cw_top top vss 2f
 
 * boost slices, fifteen copies of the reference
-* pgateb joins pgate in pd and during the boost, and is pulled to vcc after it.
-xtgn pgateb benoff pgate vss sg13_hv_nmos w=20u l=0.45u ng=2 ; on benoff, so its channel charge never reaches pgate during the slow join ramp
+* pgateb joins pgate during the boost and is pulled to vcc after it.
+xtgn pgateb benh pgate vss sg13_hv_nmos w=20u l=0.45u ng=2
 xtgp pgateb benbh pgate vcc sg13_hv_pmos w=40u l=0.45u ng=4
-xsugb pgateb benoff vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ; only holds the isolated slices off, so it may take nanoseconds
+xsugb pgateb benoff vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4
 xmpoutb topb pgateb vcc vcc sg13_hv_pmos w=6u l=0.5u ng=1 m=60 ; 6 mA
 xrcasb topb vbnb vss rppd w=1u l=1.66u m=15 ; xrcas fifteen times over
 xmcasb vbnb topb midb vss sg13_hv_nmos w=30u l=0.5u ng=1 m=60
 xmdiodeb midb vbng vss vss sg13_hv_nmos w=10u l=1u ng=1 m=60
 
 * join the boost slices to vbn
-* The joins are closed in pd too, so the slices drive vbn from pd release on and no
-* level shift stands in the way of the start. The slices' own current balances at vbnb, so the
-* drain join carries only the settling current and opening it leaves vbn alone. The gate join keeps
-* the diodes' channel charge off vbn while the slices collapse.
-* benh falls over about 12 ns, so the joins' channel charge leaves through the still-closed joins into
-* the slices. The dummy ramps up with it and takes back the charge that reaches vbn after the joins
-* are off, mostly their overlap charge.
+* The slices' own current balances at vbnb, so the drain join carries only the settling current and
+* opening it leaves vbn alone. The gate join keeps the diodes' channel charge off vbn while the
+* slices collapse, and the dummy takes back both joins' channel and overlap charge.
 xsb vbnb benh vbn vss sg13_hv_nmos w=100u l=0.45u ng=10 ; 40 ohm
 xsg vbng benh vbn vss sg13_hv_nmos w=50u l=0.45u ng=5 ; 2.4 pF of diode gates in 0.2 ns
-xsbd vbn benhn vbn vss sg13_hv_nmos w=63u l=0.45u ng=6 ; nulls the charge left on vbn at tt (45u leaves -0.9 mV)
-xsgr vbng benbh vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; on benbh, so the slices' diodes stay on until the joins are off
-xsbip benhn lsnd vcc vcc sg13_hv_pmos w=1u l=2u ng=1 ; weak, so the dummy ramps over the same 12 ns as benh
-xsbin benhn lsnd vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xsbd vbn benhn vbn vss sg13_hv_nmos w=95u l=0.45u ng=10 ; xsb and xsg put most of their channel charge on vbn, gate opposite
+xsgr vbng benhn vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xsbip benhn benh vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1
+xsbin benhn benh vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 cw_vbnb vbnb vss 5f
 cw_vbng vbng vss 5f
+cw_pgateb pgateb vss 10f
 
 * time the kick and the boost
-xrta pdt tmra vss rppd w=0.5u l=8u ; 4.2 kohm, a shorter kick, which the slices finish without overshoot at tt
+xrta pdt tmra vss rppd w=0.5u l=14u ; 7.3 kohm
 xcta tmra vss cap_cmim w=11.5u l=11.5u ; 200 fF
 xrsta tmra pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrtb pdt tmrb vss rppd w=0.5u l=50u ; 26 kohm, at ff_cold, where it is shortest, the joins are off 10 ns after pd release, 3 ns after the tails settle
+xrtb pdt tmrb vss rppd w=0.5u l=70u ; 36 kohm
 xctb tmrb vss cap_cmim w=14u l=14u ; 300 fF
 xrstb tmrb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -73,48 +70,41 @@ xikn kickn kickr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xikbp kick kickn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; 0.2 pF of kick gate
 xikbn kick kickn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* join while tmrb is low
-xnbp benr tmrb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnbn benr tmrb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* boost while pd and tmrb are low
+xnbp1 nb1 pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnbp2 benr tmrb nb1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnbn1 benr pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnbn2 benr tmrb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xibp benln benr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xibn benln benr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xibbp benl benln vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xibbn benl benln vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * pull pgate down at the start
-* A pull on the gate lines for the first nanosecond runs every pmos hard, which brings vbn near its
-* level, and the diodes then pull pgate back up.
-xkick pgate kick vss vss sg13_hv_nmos w=50u l=0.45u ng=4 ; half the old pull, so pgate stays above about 0.65 V at tt and recovers before vbn overshoots
+* A pull on the gate lines for the first one to two nanoseconds runs every pmos hard, which brings
+* vbn near its level, and the diodes then pull pgate back up.
+xkick pgate kick vss vss sg13_hv_nmos w=100u l=0.45u ng=10
 
-* shift the join enable to vcc
+* shift the boost enable to vcc
 xlsn lsn benl vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; wins over the pmos at vdd 1.14 V, cold
 xlsnb ls benln vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; wins over the pmos at vdd 1.14 V, cold
 xlsp lsn ls vcc vcc sg13_hv_pmos w=0.3u l=0.45u ng=1 ; weak latch load
 xlspb ls lsn vcc vcc sg13_hv_pmos w=0.3u l=0.45u ng=1 ; weak latch load
-* Every output follows lsn. The gate join opens before benbh and benoff move, so the slices are
-* isolated before their gates do.
+* Every output follows lsn, whose falling edge starts the boost at once. The rising edge that ends
+* it is slow, which is harmless because the slices are isolated before their gates move.
 xpdp lsnd lsn vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 xpdn lsnd lsn vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xpdbp lsd lsnd vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 xpdbn lsd lsnd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xdrp benh lsd vcc vcc sg13_hv_pmos w=16u l=0.45u ng=2
-xdrn benh lsd vss vss sg13_hv_nmos w=0.5u l=2u ng=1 ; weak, a 12 ns fall of the joins' gates
+xdrn benh lsd vss vss sg13_hv_nmos w=8u l=0.45u ng=1
+xdrbp benbh lsnd vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1
+xdrbn benbh lsnd vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 
-* end the boost after the joins have opened
-* benbh follows benh and benoff follows benbh, so the pull-up on pgateb never meets a closed join.
-xdrbp benbh benh vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1
-xdrbn benbh benh vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+* end the boost after the gate join has opened
+* benoff follows benbh, so the pull-up on pgateb never meets a closed join.
 xdop benoff benbh vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 xdon benoff benbh vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-
-* hold pgate at vcc in pd
-* The joined slices would otherwise carry the pmos leakage into the vbn pull-down.
-xlpn pdhn pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; wins over the pmos at vdd 1.14 V, cold
-xlpnb pdh pdn vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; wins over the pmos at vdd 1.14 V, cold
-xlpp pdhn pdh vcc vcc sg13_hv_pmos w=0.3u l=0.45u ng=1 ; weak latch load
-xlppb pdh pdhn vcc vcc sg13_hv_pmos w=0.3u l=0.45u ng=1 ; weak latch load
-xpgu pgate pdhn vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ; against leakage only, the kick overrides it until pdhn rises
-cw_pdhn pdhn vss 2f
 
 * power down
 xpdvbn vbn pd vss vss sg13_hv_nmos w=20u l=0.5u ng=4 ; holds vbn at vss against the tail gates
