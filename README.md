@@ -18,47 +18,53 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/lane.sp` join
 
 ## Results
 
-The transistor lane carries PRBS7 from the bench driver through the channel to the 64-bit word without error at the typical corner. Every transistor figure below is from the schematic with estimated wire loads, because no block is drawn yet. Model figures are estimates at 1e-12 with 0.5 ps rms random jitter and 2 mV rms input noise. Every figure with a bench name comes from `signoff run signoff/lane.toml` in `.ci/run` on a clean clone of commit b1464cc (SIGNOFF OPEN, 48 minutes on 8 cores, 235 CPU-minutes). The ff_cold lane figures come from the same lane bench run outside CI with every corner allowed, as `make lane-corners` does.
+The transistor lane carries PRBS7 from the bench driver through the channel to the 64-bit word without error at all four corners, with the interpolator code, tap codes and offset trims that rx_logic found on each corner's model. Every transistor figure below is from the schematic with estimated wire loads, because no block is drawn yet. Model figures are estimates at 1e-12 with 0.5 ps rms random jitter, the 2 mV rms input noise and the sampler's own noise.
 
-| Figure | Value | Limit | Source | Run |
-|---|---|---|---|---|
-| PRBS7 bits in error at 16 Gb/s, tt, codes and trims from rx_logic | 0 of 128 compared | 0, 127 bits or more | transistors | bench `lane` at tt, `signoff sim` on this tree (232 bits) |
-| Errors at the second-best word alignment, tt | 64 | | transistors | same run |
-| Eye height at the sampler input, trained phase, against ±h, tt | 361 mV | 60 mV at the slow corners (after extraction) | transistors | same run |
-| Eye width at the sampler input, tt | 0.924 UI | | transistors | same run |
-| Model against transistors, eye height and width, tt | 1.1% and 1.0% | 20% | model and transistors | same run |
-| Energy at 16 Gb/s, tt | 8.18 pJ/bit (VCC 51.5 mA, VDD 1.88 mA) | 10 pJ/bit | transistors | same run |
-| DR5 capture margins at the first demux latch, tt | 49 ps early, 73 ps late | | transistors | same run |
-| Offset of the model's sampling instant from the transistors', tt | 3.5 ps | | model and transistors | same run |
-| Bias settled (vbn within 1%) before the first compared bit, tt | 11.7 ns against 15.0 ns | | transistors | same run |
-| Pads' mean differential voltage over one PRBS7 period, tt | 2.1 mV | 5 mV | transistors | same run |
-| Horizontal opening at 16 Gb/s | 0.736 to 0.774 UI over the corners | 0.25 UI (stretch 0.35) | model | bench `model` at each corner, CI |
-| Horizontal opening at 8 Gb/s | 0.850 to 0.880 UI over the corners | 0.35 UI | model | same runs |
-| Trained phase ahead of the pulse peak | 0.04 to 0.10 UI | | model | same runs |
-| Sampler offset after trim, 20 mismatch samples | 0.5 to 1.25 mV, but 11.0 mV on 1 sample at ss_hot | 8 mV | transistors | bench `sampler` at each corner, CI |
-| Sampler offset before trim, worst of 20 samples | 23.75 to 38.75 mV | reported | transistors | same runs |
-| Sampler clock to output | 7.1 to 15.5 ps | 25 ps | transistors | same runs |
-| DFE loop, sampler clock to the other stream's mux output | 25.5 to 41.4 ps (ss_hot), 0 errors in 70 bits | 55 ps | transistors | bench `dfe` at each corner, CI |
-| Interpolator, backward steps over 64 codes | 0 at every corner | 0 | transistors | bench `interp` at each corner, CI |
-| Interpolator INL at 8 GHz | 3.85 to 8.71 deg (worst ff_cold) | 15 deg | transistors | same runs |
-| Interpolator INL at 4 GHz | 4.43 to 11.17 deg | reported | transistors | same runs |
-| Sampler clock duty-cycle error | 0.09 to 0.91 ps | 2 ps | transistors | same runs |
-| Every tail within 1% after pd release | 9.6 to 14.9 ns | 20 ns | transistors | bench `bias` at each corner, CI |
-| Unit tail at 0.3 V and 1.0 V of drain | 90.8 to 109.1 uA | 90 to 110 uA | transistors | same runs |
-| CTLE output under cal_short with 800 mVppd PRBS7 at the pads | 0.029 to 0.082 mV (worst ss_hot) | 1 mV (project row) | transistors | bench `ctle` at each corner, CI |
-| CTLE peaking at 8 GHz | 7.2 to 8.3 dB | 6 to 9 dB (budget) | transistors | same runs |
-| Forced select-mux swing over its own swing | 1.004 to 1.007 | 0.95 | transistors | bench `selforce` at each corner, CI |
-| Select override takeover | 0.36 to 0.77 ns | 3 ns | transistors | same runs |
-| rx_logic self-checking bench | 0 failures, exhausted flag raised, 0 unknown bits after reset | 0, 1, 0 | logic and model | bench `logic`, CI |
-| Words after wake until error-free, after a 0.05 UI drift | 6, with no retraining | 32 | logic and model | same run |
-| Channel loss at 8 GHz | 14.0 dB | 14 dB | channel model | `tests/test_channel.py`, CI |
-| E of the Gaussian pulse, centre and 0.5 T early, over r−3 to r7 | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | model | `tests/test_model.py`, CI |
+The lane and model figures come from `signoff sim signoff/lane.toml lane --corner C` at each corner on the tree of commit d166dfb, run outside CI. The sampler and DFE figures come from `signoff sim` of the `sampler` and `dfe` benches at each corner on the sampler netlist of that commit, the interpolator figures from `signoff sim` of the `interp` bench on that commit, and the others from the CI run of commit 70d2c33 (`.ci/run` on a clean clone), whose blocks they test are unchanged. CI runs every one of these benches at every corner.
 
-The other corners of the transistor lane run under `make lane-corners`, because each takes about 40 CPU-minutes and CI cannot hold four of them. At ss_hot and ss_cold the word clock did not run until the clock's cml2cmos got a stronger output stage. With it, 232-bit runs at both slow corners captured three words, and the last was error-free at the alignment that the earlier words gave, but only one word of settled bits fell inside the deck. The bench now runs 248 bits, which reaches the slow corners' later last word, and its first complete run at those corners is still to come. Every row that the other corners bind is listed in `signoff/pending`.
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| PRBS7 bits in error at 16 Gb/s, of 128 compared | 0 | 0 | 0 | 0 | 0, 127 bits or more (after extraction) |
+| Errors at the second-best word alignment | 64 | 64 | 64 | 64 | |
+| Eye height at the sampler input, trained phase, against ±h | 384 mV | 380 mV | 407 mV | 375 mV | 60 mV at the slow corners (after extraction) |
+| Eye width at the sampler input | 0.934 UI | 0.927 UI | 0.927 UI | 0.918 UI | |
+| Model against transistors, eye height | 1.0% | 1.4% | 0.5% | 0.3% | 20% |
+| Model against transistors, eye width | 1.0% | 2.8% | 1.7% | 0.9% | 20% |
+| Energy at 16 Gb/s | 8.28 pJ/bit | 7.69 pJ/bit | 7.85 pJ/bit | 8.88 pJ/bit | 10 pJ/bit at tt |
+| VCC and VDD current of the lane | 52.1 and 1.98 mA | 50.9 and 1.83 mA | 52.0 and 1.84 mA | 53.1 and 2.18 mA | |
+| DR5 capture margins at the first demux latch, early and late | 49 and 73 ps | 43 and 77 ps | 45 and 76 ps | 53 and 70 ps | |
+| Latency from launch to the rx_clk edge that reads the word | 124.5 UI | 130.4 UI | 129.7 UI | 120.2 UI | |
+| vbn within 1%, and the first compared bit | 7.1 and 12.9 ns | 9.5 and 9.8 ns | 8.0 and 8.5 ns | 9.3 and 10.5 ns | |
+| Pads' mean differential voltage over one PRBS7 period | 3.1 mV | 3.1 mV | 3.1 mV | 2.9 mV | 5 mV |
+| Logic's code against the model's own search | −1 | 0 | 0 | −3 | |
+| Offset of the model's sampling instant from the transistors' | 0.6 ps | 0.9 ps | 0.6 ps | 0.4 ps | |
+| Horizontal opening at 16 Gb/s (model) | 0.752 UI | 0.769 UI | 0.767 UI | 0.734 UI | 0.25 UI (stretch 0.35) |
+| Horizontal opening at 8 Gb/s (model) | 0.859 UI | 0.866 UI | 0.879 UI | 0.848 UI | 0.35 UI |
+| Sampler noise, input-referred | 1.72 mV | 1.96 mV | 1.44 mV | 1.50 mV | |
+| Sampler offset after trim, worst of 20 mismatch samples | 1.30 mV | 1.35 mV | 1.40 mV | 1.05 mV | 8 mV |
+| Sampler offset before trim, worst of 20 samples | 35 mV | 48.75 mV | 25 mV | 25 mV | reported |
+| Sampler clock to output | 9.7 ps | 13.4 ps | 9.9 ps | 7.2 ps | 25 ps |
+| DFE loop, sampler clock to the other stream's mux output | 32.2 ps | 41.4 ps | 34.3 ps | 25.4 ps | 55 ps |
+| Interpolator INL at 8 GHz, backward steps | 4.42 deg, 0 | 2.58 deg, 0 | 3.45 deg, 0 | 8.69 deg, 0 | 15 deg, 0 |
+| Interpolator INL at 4 GHz | 6.90 deg | 5.53 deg | 5.50 deg | 11.22 deg | reported |
+| Sampler clock duty-cycle error | 0.12 ps | 0.08 ps | 0.21 ps | 0.13 ps | 2 ps |
+| Every tail within 1% after pd release | 11.9 ns | 14.9 ns | 14.0 ns | 9.6 ns | 20 ns |
+| Unit tail at 0.3 V and 1.0 V of drain, over the corners | 90.8 to 109.1 uA | | | | 90 to 110 uA |
+| CTLE output under cal_short with 800 mVppd PRBS7 at the pads, over the corners | 0.029 to 0.082 mV | | | | 1 mV (project row) |
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| rx_logic self-checking bench | 0 failures, exhausted flag raised, 0 unknown bits after reset | 0, 1, 0 | bench `logic`, `signoff sim` on commit d166dfb |
+| Words after wake until error-free, after a 0.05 UI drift | 6, with no retraining | 32 | same run |
+| Forced select-mux swing over its own swing, takeover | 1.004 to 1.007, 0.36 to 0.77 ns | 0.95, 3 ns | bench `selforce`, CI of 70d2c33 |
+| Channel loss at 8 GHz | 14.0 dB | 14 dB | `tests/test_channel.py` |
+| E of the Gaussian pulse, centre and 0.5 T early, over r−3 to r7 | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | `tests/test_model.py` |
+
+A planted slip in the model's eye prediction (`tests/faults/model_eye_off_by_one.patch`) moves the model's eye height at tt to −455 mV against the transistors' 384 mV, an error of 218%, when the lane bench's figures are computed again, with the patch applied, from the tt run of commit d166dfb named above. Every row that is not met yet is listed in `signoff/pending`, and `doc/corners.rst` gives the block benches at four crossed corners.
 
 ![Model eye](doc/img/eye_tt.png) ![Model bathtub](doc/img/bathtub_tt.png)
 
-The eye and bathtub are drawn by `benches/plots.py` from the `model.npz` that the lane bench writes in its run folder, here from the tt lane bench run outside CI on this tree, whose model figures equal the CI run's.
+The eye and bathtub are drawn by `benches/plots.py` from the `model.npz` that the lane bench writes in its run folder, here from the tt run of commit d166dfb named above.
 
 ## Sign-off
 
@@ -75,13 +81,13 @@ make lane    # the transistor lane at the typical corner
 make test    # unit tests, then signoff run on signoff/lane.toml
 ```
 
-`make lane` installs the Python packages that the benches import, characterises the blocks at tt, trains the model, runs the transistor lane and prints every figure. `make test` is the command that CI runs. `make lane-corners` runs the transistor lane at all four corners, one ngspice thread each.
+`make lane` installs the Python packages that the benches import, characterises the blocks at tt, trains the model, runs the transistor lane and prints every figure. `make test` is the command that CI runs, with the transistor lane at all four corners. `make crossed` runs the block benches once at each crossed corner of `corners/crossed.toml` (slow and cold at high supply, fast and hot at low supply, and the passives' corners against the transistors'), outside CI.
 
 ## Benches
 
 | Bench | What it runs |
 |---|---|
-| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. One front-end deck records a positive and a negative one-UI pulse at the sampler input and steps the interpolator through its 64 codes. A sampler deck finds the decision instant against the clock and the tap DAC step. The model then trains on them, and the lane bench runs the whole transistor deck with PRBS7 through the channel, aligns the words at every PRBS7 offset and compares them with the bits sent. The bench clocks are a fundamental and a third harmonic, because the corners of trapezoid clocks set a third of the lane's time steps. A deck whose text and included netlists match one already run in the same signoff run is taken from that run's deck store (`build/signoff/lane/decks`) and not simulated again, so the `model` and `lane` benches share their front-end and sampler decks, and a planted fault that leaves a deck alone reuses it. |
+| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. One front-end deck records a positive and a negative one-UI pulse at the sampler input and steps the interpolator through its 64 codes. A sampler deck finds the decision instant against the clock and the tap DAC step. The model then trains on them, and the lane bench runs the whole transistor deck with PRBS7 through the channel, aligns the words at every PRBS7 offset and compares them with the bits sent. The bits start 2 ns after power-up and run through the bias start-up. div_rst is released 1.5 ns after the sampler clock reached full swing in the corner's front-end deck. The lane compares the third and fourth words after the release, whose bits were all sent at least 1 ns after vbn settled in that deck, and the deck ends when the fourth word has been read. The bench clocks are a fundamental and a third harmonic, because the corners of trapezoid clocks set a third of the lane's time steps. A deck whose text and included netlists match one already run in the same signoff run is taken from that run's deck store (`build/signoff/lane/decks`) and not simulated again, so the `model` and `lane` benches share their front-end and sampler decks, and a planted fault that leaves a deck alone reuses it. |
 | `benches/bias.py` | The bias with every vbn gate of the lane as its load, read from the netlists, from power-up and from pd release. |
 | `benches/interp_tb.sp` | 64 codes at 8 GHz and at 4 GHz, each in one transient, with a real divider on the clock across every quadrant boundary. |
 | `benches/sampler_tb.sp` | One data sampler over mismatch, with its trim search in the deck. |
@@ -89,11 +95,11 @@ make test    # unit tests, then signoff run on signoff/lane.toml
 | `benches/ctle_tb.sp` | CTLE gain, peaking, linearity and the residual under cal_short. |
 | `benches/logic.py` | Yosys synthesis of `rtl/` for sg13g2_stdcell, then the cocotb cases on Icarus against the lane model. |
 | `benches/channel.py` | Loss of the channel at 8 GHz, and its pulse response against an FFT of its S21. `--plot` redraws `doc/img/channel_loss.png`. |
-| `benches/*_tb.sp` | The other block testbenches, plain ngspice decks. |
+| `benches/*_tb.sp` | The other block testbenches, plain ngspice decks. `signoff sim corners/crossed.toml BENCH --corner C` runs them at any locked or crossed corner as benches `term`, `divider`, `cml2cmos` and `deser`. |
 
 ## Training codes
 
-rx_logic (`rtl/`) trains the lane against the model in the logic bench, and it finds the codes for the transistor lane. At each corner the lane bench builds the lane model from that corner's own pulse response, sampling instants, tap DAC step and sampler offset, runs rx_logic's whole training on Icarus against it (0.5 ps rms random jitter, 2 mV rms input noise, seed 1, `tacklane/logic_train.py`), and drives the interpolator code, the tap codes and the five offset trims that the logic ends with into the transistor deck. The model bench still runs the model's own phase search in Python (`tacklane/model.py`, `train`), and the lane bench prints how far the logic's code lies from it.
+rx_logic (`rtl/`) trains the lane against the model in the logic bench, and it finds the codes for the transistor lane. At each corner the lane bench builds the lane model from that corner's own pulse response, sampling instants, tap DAC step and sampler offset, runs rx_logic's whole training on Icarus against it (0.5 ps rms random jitter, the 2 mV rms input noise with the sampler's own noise from its .noise deck, seed 1, `tacklane/logic_train.py`), and drives the interpolator code, the tap codes and the five offset trims that the logic ends with into the transistor deck. The model bench still runs the model's own phase search in Python (`tacklane/model.py`, `train`), and the lane bench prints how far the logic's code lies from it.
 
 The register block of rx_logic sits on a small parallel bus clocked by REFCLK.
 
@@ -110,7 +116,7 @@ The register block of rx_logic sits on a small parallel bus clocked by REFCLK.
 | 0x08 | ERRORS | [15:0] checker errors since lock, saturating | ro |
 | 0x09 | CURSOR | the selected cursor of the kept code | ro |
 | 0x0A | SELECT | [3:0] lag, 0 for r−3 to 10 for r7 | rw |
-| 0x0B | TRIM | [29:0] five 6-bit trims, two's complement, -31 to 31 mV, positive adds to the input (the pins carry magnitude and sign) | ro |
+| 0x0B | TRIM | [29:0] five 6-bit trims, two's complement, -31 to 31 steps of 2 mV, positive adds to the input (the pins carry magnitude and sign) | ro |
 | 0x0C | BUS | [0] bad access, write 1 to clear | rw1c |
 
 ## Layout of the repository
@@ -124,4 +130,5 @@ The register block of rx_logic sits on a small parallel bus clocked by REFCLK.
 | `tacklane/` | Python model, lane model for cocotb and measurement code |
 | `tests/` | Unit tests, the cocotb cases of the logic bench and the planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `corners/` | The crossed corners, for block benches run outside CI |
 | `doc/` | Design review, design failures and plots |
