@@ -49,6 +49,8 @@ The level shifters set that settling, and latching shifters reached only 0.41 ns
 
 The faster drivers load each weight pin with 12.4 fF and each sign pin with 24.2 fF, against 6.6 and 5.4 fF before. With 80 ps control edges instead of 40 ps, codes miss their phase by up to 3.6 degrees at ss_hot in the same deck, so the control pins need buffers near the interpolator that give about 40 ps edges where the codes are stepped every two clock periods. Training steps codes far more slowly, so the lane itself does not depend on it.
 
+The second interpolator's cascode bases were first fed through a 30 kohm rppd into their 0.6 pF hold capacitor, so in the lane the sampler clock came up only 8 ns after power-up at tt (11 ns at ss_cold), and the switch drains settled about 20 ns after it. A 6 kohm feed (about 150 uA) brings the bases within 5 ns, the clock to full swing 2.5 to 3.8 ns after power-up, and leaves the stepping within 0.68 degrees at ss_hot.
+
 Plain emitter followers could not make 20 ps edges into about 145 fF without more than 8 mA. Steered pull-downs driven by pilot followers now make 17.8 ps edges at 6.9 mA, which is still 0.9 mA over the block's budget.
 
 div2, demux14 and mon_retime
@@ -143,4 +145,4 @@ The first interpolator's shifters still moved the sampling phase by about half a
 
 The first word alignment took the word latency as zero and would have compared each word with bits 64 UI away. The bench now tries every PRBS7 offset and keeps the unique best. The latency at tt is about 124 UI from a bit's launch to the rx_clk edge that reads its word.
 
-The first lane deck waited 11.5 ns for the bias before the first bit and ran 248 bits, 28 ns at every corner. The bits now run from 2 ns, and div_rst is released so that the compared words hold bits sent 1 ns after vbn settled in the corner's front-end deck, which ends the deck 12.5 ns after that point (20.7 to 28.3 ns over the corners). The first try compared the second and third words after the release, and the second word had 4 errors at tt, in its oldest bits, which passed the demux while its dividers were still starting. The word clock's first edge after the release comes 3.0 to 3.65 ns later over the corners, and a word always holds the bits sent from 4.5 ns before its edge, so the second word's oldest bits always meet that start. The bench now compares the third and fourth words. With the faster bias, that rule put the release at about 2.7 ns at tt, before the sampler clock had come up, which it does 3.9 to 5.6 ns after power-up in the front-end deck and about 0.5 ns later in the whole lane, whose vbn carries more gates. A fixed floor of 4 ns still fell before full swing at tt and ss_hot, where the lane's check stopped the run. The release now comes 1.5 ns after the front-end deck's clock reaches full swing, and the lane checks its own clock over the nanosecond before the release.
+The first lane deck waited 11.5 ns for the bias before the first bit and ran 248 bits, 28 ns at every corner. The bits now run from 2 ns, and div_rst is released so that the compared words hold bits sent 1 ns after vbn settled in the corner's front-end deck, which ends the deck 21.5 to 25.9 ns after power-up over the corners. The first try compared the second and third words after the release, and the second word had 4 errors at tt, in its oldest bits, which passed the demux while its dividers were still starting. The word clock's first edge comes 3.0 to 4.14 ns after the release over the corners, and each word holds the bits sent from 4.0 to 4.5 ns before that delay, so the second word's oldest bits always meet that start. The bench now compares the third and fourth words. With a faster bias that was tried, the rule put the release at about 2.7 ns at tt, before the sampler clock had come up, and a fixed floor of 4 ns still fell before full swing at tt and ss_hot, where the lane's check stopped the run. At ss_hot the first word edge also came a whole shift later (4.14 ns) when the release came early, and the deck ended before the fourth word. The release now comes 1.5 ns after the front-end deck's clock reaches full swing (2.5 to 3.8 ns after power-up), the deck runs 4.2 ns past the release before the first word edge is due, and the lane checks its own clock over the nanosecond before the release.
