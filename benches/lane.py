@@ -59,8 +59,9 @@ TAIL_EXTEND = 400
 # WORD_LEAD after the release or later, and the k-th word is read at most RESET_TO_WORD plus
 # k - 1 word periods after it. Over the corners the first word comes 3.0 to 4.14 ns after the
 # release, one shift later at ss_hot with an early release, and WORD_LEAD, the latency less
-# that time, is 4.0 to 4.5 ns. The sampler clock reaches its full swing 4 to 7 ns after power-up,
-# and the release comes CLOCK_MARGIN after it does in the front-end deck.
+# that time, is 4.0 to 4.5 ns. The sampler clock reaches its full swing 2.5 to 3.8 ns after
+# power-up in the front-end deck, up to 0.7 ns later in the whole lane, and the release comes
+# CLOCK_MARGIN after it does in the front-end deck.
 FIRST_BIT = 16 * PERIOD + UI / 2
 CLOCK_MARGIN = 1.5e-9
 SETTLE_MARGIN = 1e-9
