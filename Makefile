@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 
-.PHONY: setup lane crossed model channel test unit signoff pending plots clean
+.PHONY: setup lane crossed model channel test unit signoff pending plots layout layout-image clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,7 +31,7 @@ channel: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	signoff run $(CONFIG) > build/signoff.log 2>&1; status=$$?; cat build/signoff.log; exit $$status
 
@@ -39,15 +39,32 @@ pending:
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 
-test: setup
+# every configuration in signoff/, the drawn core first because it is short
+CONFIGS := signoff/dfe_core.toml signoff/lane.toml
+test: setup layout
 	@mkdir -p build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & \
+	done; wait
+	@for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done
 	@$(MAKE) --no-print-directory pending
-	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+	@status=0; for config in $(CONFIGS); do \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 plots: setup
 	$(PYTHON) benches/channel.py --plot
+
+# drawn blocks, with KLayout's Python and the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	@mkdir -p build/gds
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) layout/dfe_core.py build/gds/dfe_core.gds
+
+layout-image: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/dfe_core.gds doc/img/dfe_core_layout.png
 
 clean:
 	rm -rf build

@@ -86,7 +86,7 @@ def substitute(value, params):
     if not value.startswith("{"):
         return value
     for name, setting in params.items():
-        value = re.sub(rf"\b{re.escape(name)}\b", f"({setting})", value)
+        value = re.sub(rf"\b{re.escape(name)}\b", f"({setting.strip('{}')})", value)
     return value
 
 
@@ -108,36 +108,43 @@ def gate_load(lane, cells):
         cell, nets = plain[-1], plain[:-1]
         if cell == "bias" or "vbn" not in nets:
             continue
-        if cell not in cells:
-            fail(f"the lane's {name} is a {cell}, whose schematic is not in the bench's netlist")
-        block = cells[cell]
-        if len(nets) != len(block["ports"]):
-            fail(f"{name} has {len(nets)} nets for the {len(block['ports'])} ports of {cell}")
-        mapping = dict(zip(block["ports"], nets))
-        params = {**block["params"], **overrides}
-        for element in block["lines"]:
-            element_plain, element_params = split_params(element[1:])
-            nodes = [mapping.get(node, f"{name}.{node}") for node in element_plain[:-1]]
-            model = element_plain[-1]
-            if "vbn" not in nodes:
-                continue
-            if element[0].startswith("c") and not element_params:
-                if sorted(nodes) != ["vbn", "vss"]:
-                    fail(f"{name}.{element[0]} ties vbn to {nodes}, which the bench does not model")
-                capacitors.append((f"{name}.{element[0]}", element_plain[-1]))
-                continue
-            if model == "cap_cmim":
-                if sorted(nodes) != ["vbn", "vss"]:
-                    fail(f"{name}.{element[0]} ties vbn to {nodes}, which the bench does not model")
-                settings = " ".join(f"{k}={substitute(v, params)}" for k, v in element_params.items())
-                capacitors.append((f"{name}.{element[0]}", f"cap_cmim {settings}"))
-                continue
-            if model not in MOS_MODELS or len(nodes) != 4 or nodes[1] != "vbn" or nodes.count("vbn") != 1:
-                fail(f"{name}.{element[0]} ({model}) meets vbn other than at a gate: {' '.join(element)}")
-            settings = {k: substitute(v, params) for k, v in element_params.items()}
-            devices.append({"name": f"{name}.{element[0]}", "model": model, "source": nodes[2],
-                            "bulk": nodes[3], "settings": settings})
+        block_load(name, cell, nets, overrides, cells, devices, capacitors)
     return devices, capacitors
+
+
+def block_load(name, cell, nets, overrides, cells, devices, capacitors):
+    """Add the devices and capacitors on vbn inside one instance, and inside the blocks it holds."""
+    if cell not in cells:
+        fail(f"the lane's {name} is a {cell}, whose schematic is not in the bench's netlist")
+    block = cells[cell]
+    if len(nets) != len(block["ports"]):
+        fail(f"{name} has {len(nets)} nets for the {len(block['ports'])} ports of {cell}")
+    mapping = dict(zip(block["ports"], nets))
+    params = {**block["params"], **overrides}
+    for element in block["lines"]:
+        element_plain, element_params = split_params(element[1:])
+        nodes = [mapping.get(node, f"{name}.{node}") for node in element_plain[:-1]]
+        model = element_plain[-1]
+        if "vbn" not in nodes:
+            continue
+        if element[0].startswith("c") and not element_params:
+            if sorted(nodes) != ["vbn", "vss"]:
+                fail(f"{name}.{element[0]} ties vbn to {nodes}, which the bench does not model")
+            capacitors.append((f"{name}.{element[0]}", element_plain[-1]))
+            continue
+        settings = {k: substitute(v, params) for k, v in element_params.items()}
+        if model in cells and element[0].startswith("x"):
+            block_load(f"{name}.{element[0]}", model, nodes, settings, cells, devices, capacitors)
+            continue
+        if model == "cap_cmim":
+            if sorted(nodes) != ["vbn", "vss"]:
+                fail(f"{name}.{element[0]} ties vbn to {nodes}, which the bench does not model")
+            capacitors.append((f"{name}.{element[0]}", "cap_cmim " + " ".join(f"{k}={v}" for k, v in settings.items())))
+            continue
+        if model not in MOS_MODELS or len(nodes) != 4 or nodes[1] != "vbn" or nodes.count("vbn") != 1:
+            fail(f"{name}.{element[0]} ({model}) meets vbn other than at a gate: {' '.join(element)}")
+        devices.append({"name": f"{name}.{element[0]}", "model": model, "source": nodes[2],
+                        "bulk": nodes[3], "settings": settings})
 
 
 def gate_area_um2(device):

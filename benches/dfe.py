@@ -128,7 +128,7 @@ def code_nets(code, bits=7):
 
 
 def deck(corner, vbn, signs, weights):
-    """Both streams' samplers and muxes, the monitor, clkbuf, the dividers and the demultiplexers."""
+    """Both streams' DFE cores with their DACs, the monitor, clkbuf, the dividers and the demultiplexers."""
     side = levels(signs, weights)
     tap = " ".join(code_nets(TAP_CODE))
     trim = " ".join(["0"] * 6)
@@ -166,16 +166,24 @@ def deck(corner, vbn, signs, weights):
         "rdp srcp dp 50",
         "rdn srcn dn 50",
         "",
-        "* sample each stream at +h and -h, and the monitor",
-        f"xeven_plus dp dn cka ckab ep epb {tap} 0 {trim} vbn vcc vdd 0 sampler mon=0",
-        f"xeven_minus dp dn cka ckab em emb {tap} vdd {trim} vbn vcc vdd 0 sampler mon=0",
-        f"xodd_plus dp dn ckbb ckb op opb {tap} 0 {trim} vbn vcc vdd 0 sampler mon=0",
-        f"xodd_minus dp dn ckbb ckb om omb {tap} vdd {trim} vbn vcc vdd 0 sampler mon=0",
-        f"xmonitor dp dn cka ckab mon monb {' '.join(['0'] * 8)} {trim} vbn vcc vdd 0 sampler mon=1",
+        "* sample each stream at +h and -h and unroll the tap, as in the lane",
+        "xeven dp dn cka ckab yo yob ye yeb ep epb em emb sum_ep sum_epb sum_em sum_emb force_ea force_eb"
+        " vbn vcc 0 dfe_core",
+        f"xdac_even_plus sum_ep sum_epb {tap} 0 {trim} vbn vdd 0 sampler_dac mon=0",
+        f"xdac_even_minus sum_em sum_emb {tap} vdd {trim} vbn vdd 0 sampler_dac mon=0",
+        "xsel_even 0 0 force_ea force_eb vbn vcc vdd 0 sel_force",
+        "xodd dp dn ckbb ckb ye yeb yo yob op opb om omb sum_op sum_opb sum_om sum_omb force_oa force_ob"
+        " vbn vcc 0 dfe_core",
+        f"xdac_odd_plus sum_op sum_opb {tap} 0 {trim} vbn vdd 0 sampler_dac mon=0",
+        f"xdac_odd_minus sum_om sum_omb {tap} vdd {trim} vbn vdd 0 sampler_dac mon=0",
+        "xsel_odd 0 0 force_oa force_ob vbn vcc vdd 0 sel_force",
+        "cw_ye ye 0 20f",
+        "cw_yeb yeb 0 20f",
+        "cw_yo yo 0 20f",
+        "cw_yob yob 0 20f",
         "",
-        "* unroll the tap",
-        "xmux_even ep epb em emb yo yob ye yeb 0 0 vbn vcc vdd 0 sel_mux",
-        "xmux_odd op opb om omb ye yeb yo yob 0 0 vbn vcc vdd 0 sel_mux",
+        "* the monitor",
+        f"xmonitor dp dn cka ckab mon monb {' '.join(['0'] * 8)} {trim} vbn vcc vdd 0 sampler mon=1",
         "",
         "* divide, demultiplex and retime as in the lane",
         "xdiv4 ckc ckcb d4i d4ib d4q d4qb d4if d4ifb d4qf d4qfb 0 vbn vcc vdd 0 div2",

@@ -22,9 +22,11 @@ EDGE = 20e-12
 STEP = 1e-12
 # At 5 ps the trapezoidal steps let an npn13G2 thermal node run to NaN ("temperature limiting
 # function received NaN" or "timestep too small") in the whole lane and in the front end, with
-# either solver, once the smooth clocks no longer cut the step. The decks reach this limit
+# either solver, once the smooth clocks no longer cut the step. At 4 ps the front end did the
+# same 4.5 ns after power-up, while its samplers sat at zero input, once the DFE cores came
+# without their inner wire loads (the extraction carries them). The decks reach this limit
 # between data edges, so it sets their cost.
-MAX_STEP = 4e-12
+MAX_STEP = 3e-12
 SEED = 0x7F
 LOGIC_SEED = 1
 # input noise of the statistical eye, to which the sampler's own noise is added
@@ -275,8 +277,21 @@ def sampler_line(name, clock, output, code_nets, sign, trim_nets, mon):
             f" vbn vcc vdd 0 sampler mon={mon}")
 
 
+def stream_lines(name, clock, select, output, plus, minus, code_nets, trim_nets):
+    """One stream's DFE core, its two DACs and its select override, held off."""
+    sums = f"sum_{plus} sum_{plus}b sum_{minus} sum_{minus}b"
+    codes, trims = " ".join(code_nets), " ".join(trim_nets)
+    return [
+        f"x{name} dp dn {clock} {select} {select}b {output} {output}b {plus} {plus}b {minus} {minus}b {sums}"
+        f" force_{name}_a force_{name}_b vbn vcc 0 dfe_core",
+        f"xdac_{name}_plus sum_{plus} sum_{plus}b {codes} 0 {trims} vbn vdd 0 sampler_dac mon=0",
+        f"xdac_{name}_minus sum_{minus} sum_{minus}b {codes} vdd {trims} vbn vdd 0 sampler_dac mon=0",
+        f"xsel_{name} 0 0 force_{name}_a force_{name}_b vbn vcc vdd 0 sel_force",
+    ]
+
+
 def front_end(corner, levels):
-    """Termination, bias, CTLE, interpolated clock, divider and the five samplers with their muxes."""
+    """Termination, bias, CTLE, interpolated clock, divider, both streams' DFE cores and the monitor."""
     zeros = ["0"] * 6
     tap = ["0"] * 7
     lines = supply_lines(corner) + clock_sources(corner) + control_sources(levels)
@@ -289,13 +304,16 @@ def front_end(corner, levels):
         + " pi_sign0 pi_sign1 rate vbn vcc vdd 0 interp",
         "xclkbuf pick pickb cka ckab ckb ckbb ckc ckcb vbn vcc 0 clkbuf",
         "xdiv ckc ckcb d4i d4ib d4q d4qb d4if d4ifb d4qf d4qfb 0 vbn vcc vdd 0 div2",
-        sampler_line("sep", "cka ckab", "ep", tap, "0", zeros, 0),
-        sampler_line("sem", "cka ckab", "em", tap, "vdd", zeros, 0),
-        sampler_line("sop", "ckbb ckb", "op", tap, "0", zeros, 0),
-        sampler_line("som", "ckbb ckb", "om", tap, "vdd", zeros, 0),
+    ]
+    lines += stream_lines("even", "cka ckab", "yo", "ye", "ep", "em", tap, zeros)
+    lines += stream_lines("odd", "ckbb ckb", "ye", "yo", "op", "om", tap, zeros)
+    lines += [
         sampler_line("smon", "cka ckab", "mon", tap, "0", zeros, 1),
-        "xmuxe ep epb em emb yo yob ye yeb 0 0 vbn vcc vdd 0 sel_mux",
-        "xmuxo op opb om omb ye yeb yo yob 0 0 vbn vcc vdd 0 sel_mux",
+        "* mux outputs to the demux and the other stream's select",
+        "cw_ye ye 0 20f",
+        "cw_yeb yeb 0 20f",
+        "cw_yo yo 0 20f",
+        "cw_yob yob 0 20f",
     ]
     return lines
 
@@ -436,13 +454,13 @@ def unwrap_codes(instants):
 
 
 def sampler_stage(corner):
-    """One sampler on its own: decision instant against its clock, and its threshold at tap codes 0 and 64.
+    """The plus sampler of one DFE core: decision instant against its clock, and its threshold at tap codes 0 and 64.
 
     The data toggles at a vernier of offsets from the clock edge, then ramps slowly
     through the threshold at code 0 and again at code 64, one clock per step.
     """
     begin = SETTLE
-    vernier = list(range(-20, 21))
+    vernier = list(range(-45, 21))
     high, low = corner.vcc - 0.9, corner.vcc - 0.9 - CLOCK_SWING
     delay = PERIOD / 4
 
@@ -485,11 +503,14 @@ def sampler_stage(corner):
         "rdp srcp dp 50",
         "rdn srcn dn 50",
         "xbias iref pd vbn vcc vdd 0 bias",
-        sampler_line("s", "ckp ckn", "q", [f"th{i}" for i in range(7)], "0", ["0"] * 6, 0),
-        "* one select mux as the load, its select held at mux output levels",
-        f"vselp selp 0 {ramp(corner.vcc)}",
-        f"vseln seln 0 {ramp(corner.vcc - CLOCK_SWING)}",
-        "xmux q qb q qb selp seln sel_out sel_outb 0 0 vbn vcc vdd 0 sel_mux",
+        "* the plus sampler of one DFE core, its mux select held at mux output levels so that it passes q",
+        f"vselp sel 0 {ramp(corner.vcc)}",
+        f"vseln selb 0 {ramp(corner.vcc - CLOCK_SWING)}",
+    ]
+    lines += stream_lines("core", "ckp ckn", "sel", "y", "q", "qm", [f"th{i}" for i in range(7)], ["0"] * 6)
+    lines += [
+        "cw_y y 0 20f",
+        "cw_yb yb 0 20f",
     ]
     lines += transient(stop, ["v(dp)", "v(dn)", "v(ckp)", "v(ckn)", "v(q)", "v(qb)", "v(vbn)"],
                        {"sampler.txt": ["v(dp)-v(dn)", "v(ckp)-v(ckn)", "v(q)-v(qb)", "v(vbn)"]},

@@ -16,6 +16,9 @@ sys.path[:0] = [str(ROOT / "tests" / "logic"), str(ROOT)]
 
 # output bits of the testbench top, all counted unknown when the reset case cannot run
 OUTPUT_BITS = 32 + 78 + 128 + 1
+# wake figures of every wake case, the first two bound by rows
+WAKE_FIGURES = ["wake_words", "wake_retrains", "wake_words_plus", "wake_words_minus",
+                "wake_unsettled_words", "wake_stopped_words", "wake_wrong_words"]
 
 
 def liberty():
@@ -104,7 +107,20 @@ def main():
         if failed == 0 and not entry["passed"]:
             failed = 1
         failures += failed
-        figures.update(entry["figures"])
+
+        # The worst wake of every wake case sets each wake figure, and a wake
+        # case that left none sets them beyond any limit.
+        found = dict(entry["figures"])
+        if name.endswith("idle_wake"):
+            for figure in WAKE_FIGURES:
+                found.setdefault(figure, 10 ** 6)
+        for figure, value in found.items():
+            if figure == "wake_retrains":
+                figures[figure] = figures.get(figure, 0) + value
+            elif figure in WAKE_FIGURES:
+                figures[figure] = max(figures.get(figure, value), value)
+            else:
+                figures[figure] = value
         for check in entry["checks"]:
             if not check["passed"]:
                 print(f"logic: {name}: failed {check['name']} {check['detail']}")
@@ -116,8 +132,9 @@ def main():
     print(f"failures = {failures}")
     print(f"cal_exhausted_flagged = {int(figures.get('cal_exhausted_flagged', 0))}")
     print(f"reset_unknown_bits = {int(figures.get('reset_unknown_bits', OUTPUT_BITS))}")
-    print(f"wake_words = {int(figures.get('wake_words', 10 ** 6))}")
-    print(f"wake_retrains = {int(figures.get('wake_retrains', 10 ** 6))}")
+    for figure in WAKE_FIGURES:
+        value = figures.get(figure, 10 ** 6)
+        print(f"{figure} = {int(value) if float(value).is_integer() else round(value, 1)}")
     print(f"cursor_error_mv = {figures.get('cursor_error_mv', 1e3):.3f}")
     print(f"cpu_s = {cpu:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")

@@ -7,6 +7,7 @@
 .lib cornerDIO.lib dio_tt
 * The corner sets .temp, vdd and vcc, so the deck runs under signoff sim or signoff run.
 .include ../ip/sampler.sp
+.include ../ip/sampler_dac.sp
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -61,7 +62,7 @@ vo1_4 o1_4 0 0
 vo1_neg o1_neg 0 0
 xs1 dp dn ckp ckn q1p q1n t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_neg o1_0 o1_1 o1_2 o1_3 o1_4 o1_neg vbn vcc vdd 0 sampler mon=1
 
-* sel_mux data pairs as output loads
+* select mux data pairs as output loads
 xql0p l0n q0p l0t 0 npn13G2 Nx=1
 xql0n l0p q0n l0t 0 npn13G2 Nx=1
 xrl0p vcc l0p 0 rppd w=2u l=1.736u

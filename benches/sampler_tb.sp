@@ -7,6 +7,7 @@
 .lib cornerDIO.lib dio_tt
 * The corner sets .temp, vdd and vcc, so the deck runs under signoff sim or signoff run.
 .include ../ip/sampler.sp
+.include ../ip/sampler_dac.sp
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -77,7 +78,7 @@ voneg oneg 0 0
 * data sampler
 xdut dp dn ckp ckn qp qn 0 0 0 0 0 0 0 0 o0 o1 o2 o3 o4 oneg vbn vcc vdd 0 sampler mon=0
 
-* load with a sel_mux data pair
+* load with a select mux data pair
 xqlp ln qp lt 0 npn13G2 Nx=1
 xqln lp qn lt 0 npn13G2 Nx=1
 xrlp vcc lp 0 rppd w=2u l=1.736u

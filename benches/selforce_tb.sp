@@ -7,16 +7,17 @@
 .lib cornerDIO.lib dio_tt
 * The corner sets .temp, vdd and vcc, so the deck runs under signoff sim or signoff run.
 
-.include ../ip/sel_mux.sp
+.include ../ip/dfe_core.sp
+.include ../ip/sampler_dac.sp
+.include ../ip/sel_force.sp
 .include ../ip/bias.sp
 
-* CML stage that sources the mux inputs
-* Its loads set the levels: 245 ohm as the sampler slave for the data, 260 ohm as a mux output for the select.
-.subckt cml_source inp inn outp outn vbn vcc vss lload=1.62u
+* CML stage with the 260 ohm loads of a mux output
+.subckt cml_source inp inn outp outn vbn vcc vss
 xq1 outn inp tail vss npn13G2 Nx=1
 xq2 outp inn tail vss npn13G2 Nx=1
-xr1 vcc outp vss rppd w=2u l={lload}
-xr2 vcc outn vss rppd w=2u l={lload}
+xr1 vcc outp vss rppd w=2u l=1.736u
+xr2 vcc outn vss rppd w=2u l=1.736u
 xmt tail vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=10
 cw_p outp vss 20f
 cw_n outn vss 20f
@@ -38,18 +39,32 @@ vpd pd 0 0
 iref vcc iref pwl(0 0 10n 50u)
 xbias iref pd vbn vcc vdd 0 bias
 
-* drive data a and b at sampler output level
-* a starts at 1 and b at 0, a flips while a is forced and b while b is forced.
-vdap sap 0 pwl(0 0 10n {vcc} 55n {vcc} 55.02n {vcc-0.3} 62n {vcc-0.3} 62.02n {vcc})
-vdan san 0 pwl(0 0 10n {vcc-0.3} 55n {vcc-0.3} 55.02n {vcc} 62n {vcc} 62.02n {vcc-0.3})
-vdbp sbp 0 pwl(0 0 10n {vcc-0.3} 115n {vcc-0.3} 115.02n {vcc} 122n {vcc} 122.02n {vcc-0.3})
-vdbn sbn 0 pwl(0 0 10n {vcc} 115n {vcc} 115.02n {vcc-0.3} 122n {vcc-0.3} 122.02n {vcc})
-rap sap drv_ap 50
-ran san drv_an 50
-rbp sbp drv_bp 50
-rbn sbn drv_bn 50
-xsource_a drv_ap drv_an ap an vbn vcc 0 cml_source lload=1.62u
-xsource_b drv_bp drv_bn bp bn vbn vcc 0 cml_source lload=1.62u
+* clock the samplers at 1 GHz, at follower level through 50 ohm
+* Each side swings 300 mV as a sine and a sixth of its third harmonic. Linear edges of 20 ps
+* (at 10 and 4 ps steps) and of 40 ps, and an 8 GHz clock of this shape at a 10 ps step, each sent the
+* demux load's npn thermal node to NaN at a clock edge. The samplers only pass static levels
+* here. ckp rises at 0.25 ns in every ns, so every level below is read a quarter period from an edge.
+vckcm ckcm 0 pwl(0 0 10n {vcc-1.05})
+vckp1 cksp mid_p sin(0 0.173205 1e9 0 0 -90)
+vckp3 mid_p ckcm sin(0 0.028868 3e9 0 0 -270)
+vckn1 cksn mid_n sin(0 -0.173205 1e9 0 0 -90)
+vckn3 mid_n ckcm sin(0 -0.028868 3e9 0 0 -270)
+rckp cksp ckp 50
+rckn cksn ckn 50
+
+* data at the CTLE's output level through 50 ohm
+* Sampler a decides against -80 mV and b against +80 mV, so a holds 1 and b holds 0 at zero input.
+* The input drops to -200 mV from 55 to 62 ns, which flips a while a is forced, and rises to
+* +200 mV from 115 to 122 ns, which flips b while b is forced.
+vdcm dcm 0 pwl(0 0 10n {vcc-0.2})
+vdp dsp dcm pwl(0 0 55n 0 55.02n -0.1 62n -0.1 62.02n 0 115n 0 115.02n 0.1 122n 0.1 122.02n 0)
+edn dsn dcm dsp dcm -1
+rdp dsp dp 50
+rdn dsn dn 50
+
+* tap code 40 on both DACs, lowering a's threshold and raising b's
+xdac_a sum_ap sum_an 0 0 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 vbn vdd 0 sampler_dac mon=0
+xdac_b sum_bp sum_bn 0 0 0 vdd 0 vdd 0 0 0 0 0 0 0 0 vbn vdd 0 sampler_dac mon=0
 
 * drive the live select at mux output level, high sp picks a
 * It picks b, a from 30 to 40 ns, b again until 100 ns and a after that, and it toggles
@@ -64,7 +79,7 @@ vsn ssn 0 pwl(0 0 10n {vcc} 30n {vcc} 30.02n {vcc-0.3} 40n {vcc-0.3} 40.02n {vcc
 + 128n {vcc-0.3} 128.02n {vcc} 132n {vcc} 132.02n {vcc-0.3} 136n {vcc-0.3} 136.02n {vcc} 140n {vcc} 140.02n {vcc-0.3})
 rsp ssp drv_sp 50
 rsn ssn drv_sn 50
-xsource_s drv_sp drv_sn sp sn vbn vcc 0 cml_source lload=1.736u
+xsource_s drv_sp drv_sn sp sn vbn vcc 0 cml_source
 
 * force a from 45 to 85 ns and b from 105 to 145 ns
 vforce force_in 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0 105n 0 105.1n {vdd} 145n {vdd} 145.1n 0)
@@ -72,7 +87,12 @@ vvalue value_in 0 pwl(0 0 20n 0 20.1n {vdd} 95n {vdd} 95.1n 0)
 xbuf_force force_in force vdd 0 control_buffer
 xbuf_value value_in value vdd 0 control_buffer
 
-xdut ap an bp bn sp sn yp yn force value vbn vcc vdd 0 sel_mux
+xdut dp dn ckp ckn sp sn yp yn ap an bp bn sum_ap sum_an sum_bp sum_bn force_a force_b vbn vcc 0 dfe_core
+xforce force value force_a force_b vbn vcc vdd 0 sel_force
+
+* wire to the demux and the other mux, 200 um
+cw_yp yp 0 20f
+cw_yn yn 0 20f
 
 * load the output with the other mux's select followers and select pair
 xqlp vcc yp lfp 0 npn13G2 Nx=1
@@ -95,12 +115,15 @@ xmdt dt vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=10
 .control
 set num_threads=1
 echo "selforce_tb: power-up and both overrides, 160 ns"
-save yp yn force vbn vcc vdd xdut.force_a xdut.force_b xdut.follow_p xdut.follow_n xdut.pass_a xdut.pass_b
-+ xdut.shift_a_n xdut.shift_b_n xdut.drive_a xdut.drive_b
+save yp yn ap an bp bn force vbn vcc vdd force_a force_b xdut.follow_p xdut.follow_n xdut.pass_a xdut.pass_b
++ xforce.shift_a_n xforce.shift_b_n xforce.drive_a xforce.drive_b
 
-* integrate with gear
+* integrate with gear at a tight relative tolerance
 * The trapezoidal rule collapsed its timestep at a select edge at ss_hot with the first override design.
+* On the extracted core Gear at the default tolerance collapsed its step in the demux load pair at
+* ss_hot and ff_cold, and a 5 ps step did not finish in 10 minutes.
 option method=gear
+option reltol=1e-4
 tran 5p 160n 0 10p uic
 if maximum(time) lt 159.9e-9
   echo "selforce_tb: the transient stopped early"
@@ -118,8 +141,8 @@ end
 
 * check the power-up with force low
 echo "selforce_tb: power-up"
-let fmax = abs(v(xdut.force_a))
-let fmax = fmax + (abs(v(xdut.force_b)) - fmax)*(abs(v(xdut.force_b)) gt fmax)
+let fmax = abs(v(force_a))
+let fmax = fmax + (abs(v(force_b)) - fmax)*(abs(v(force_b)) gt fmax)
 let pu_end = -1
 let pu_peak = -1
 meas tran pu_end find fmax at=12n
@@ -165,12 +188,12 @@ let level = 0.9*forced_hi
 meas tran tf when v(force)=$&vhalf rise=1 td=44n
 meas tran to when out=$&level rise=1 td=44n
 let take_a = to - tf
-let fm = v(xdut.force_a) - v(xdut.follow_n)
+let fm = v(force_a) - v(xdut.follow_n)
 meas tran fmargin find fm at=54n
-let vb = v(xdut.force_a) - v(xdut.pass_a)
+let vb = v(force_a) - v(xdut.pass_a)
 meas tran vbc find vb at=54n
 let shift = -1
-meas tran shift find v(xdut.shift_a_n) at=54n
+meas tran shift find v(xforce.shift_a_n) at=54n
 let shift_a = shift
 let swing_a = abs(forced_hi)
 let swing_a = swing_a + (abs(forced_lo) - swing_a)*(abs(forced_lo) lt swing_a)
@@ -222,12 +245,12 @@ let level = 0.9*forced_lo
 meas tran tf when v(force)=$&vhalf rise=1 td=104n
 meas tran to when out=$&level fall=1 td=104n
 let take_b = to - tf
-let fm = v(xdut.force_b) - v(xdut.follow_p)
+let fm = v(force_b) - v(xdut.follow_p)
 meas tran fmargin find fm at=114n
-let vb = v(xdut.force_b) - v(xdut.pass_b)
+let vb = v(force_b) - v(xdut.pass_b)
 meas tran vbc find vb at=114n
 let shift = -1
-meas tran shift find v(xdut.shift_b_n) at=114n
+meas tran shift find v(xforce.shift_b_n) at=114n
 let shift_b = shift
 let swing_b = abs(forced_hi)
 let swing_b = swing_b + (abs(forced_lo) - swing_b)*(abs(forced_lo) lt swing_b)

@@ -146,3 +146,21 @@ The first interpolator's shifters still moved the sampling phase by about half a
 The first word alignment took the word latency as zero and would have compared each word with bits 64 UI away. The bench now tries every PRBS7 offset and keeps the unique best. The latency at tt is about 124 UI from a bit's launch to the rx_clk edge that reads its word.
 
 The first lane deck waited 11.5 ns for the bias before the first bit and ran 248 bits, 28 ns at every corner. The bits now run from 2 ns, and div_rst is released so that the compared words hold bits sent 1 ns after vbn settled in the corner's front-end deck, which ends the deck 21.5 to 25.9 ns after power-up over the corners. The first try compared the second and third words after the release, and the second word had 4 errors at tt, in its oldest bits, which passed the demux while its dividers were still starting. The word clock's first edge comes 3.0 to 4.14 ns after the release over the corners, and each word holds the bits sent from 4.0 to 4.5 ns before that delay, so the second word's oldest bits always meet that start. The bench now compares the third and fourth words. With a faster bias that was tried, the rule put the release at about 2.7 ns at tt, before the sampler clock had come up, and a fixed floor of 4 ns still fell before full swing at tt and ss_hot, where the lane's check stopped the run. At ss_hot the first word edge also came a whole shift later (4.14 ns) when the release came early, and the deck ended before the fourth word. The release now comes 1.5 ns after the front-end deck's clock reaches full swing (2.5 to 3.8 ns after power-up), the deck runs 4.2 ns past the release before the first word edge is due, and the lane checks its own clock over the nanosecond before the release.
+
+DFE core layout
+---------------
+
+The collector and base pads of the npn13G2 cells were first 0.39 um squares, which came 0.165 um from the emitter's Metal2 against the 0.21 um rule. They are now 0.29 by 0.52 um, long in x, which meets the spacing and the minimum area. Metal3 stubs of 0.2 um between 0.29 um pads left notches of 0.16 to 0.18 um wherever a pin sat close to its track, so stubs and spines are drawn 0.29 um wide. The PCells' own thick-oxide markers left gaps under 0.86 um between neighbouring tails, so one rectangle now covers the whole tail band, trimmed to keep 0.27 um from the middle substrate tie. The substrate ring's pSD came 0.24 and 0.26 um apart at its corners, and its side strips were shortened.
+
+With each differential pair on tracks 0.5 um apart, ap and an coupled 5.3 fF, the clock pair 15.1 fF and the data pair 15.8 fF. The pairs now run on tracks 1 um apart with spines 2 um apart (2.1, 4.1 and 7.1 fF). The crossed pairs first came out 17 to 20% apart in capacitance, and the an track was three times the length of ap. The mux's a and b pass devices were swapped and the shorter net of each pair stretched, which brings each pair within 1%, except yp/yn (5%), dp/dn (4%) and ckp/ckn (6.5%).
+
+The extraction carries more wire on the latch nodes than the schematic estimated: 12.3 fF on each master output against 3 fF, 7.2 fF on each preamplifier output against 3 fF and 8.1 fF on each select follower against 2 fF, and 10.2 fF on each slave output against 15 fF. On the extracted core the sampler's decision instant moved from 11.6 to 19.4 ps ahead of the clock crossing at tt and to 22.5 ps at ss_hot, past the sampler deck's vernier of ±20 ps, where the lane bench stopped. The vernier now reaches 45 ps ahead of the crossing. The DFE loop grew from 32.2 to 39.0 ps at tt and from 41.4 to 49.6 ps at ss_hot.
+
+On the extracted core the selforce bench stopped with a collapsed time step in its demux load pair at ss_hot and ff_cold, with Gear at a 10 ps maximum step. The trapezoidal rule failed there too, a 5 ps step did not finish within the bench's 10 minutes, and a second-order Gear with more iterations failed at the same instant. Gear with a relative tolerance of 1e-4 runs through, at about three times the bench's former CPU time.
+
+Wake search
+-----------
+
+The wake count first ignored the time with rx_clk stopped and took a 40 ns bias settling time. Stopped word periods now count as lost and the settling time is the bias bench's slowest, 14.84 ns at ss_hot, which raised the count from 6 to 13 words. Of these, 2 are lost to the bias settling and 4 to rx_clk stopped under div_rst, and 7 are clean words during the sequencer's 72 ns bias wait.
+
+At ff_cold, the corner of least opening, the search after +0.05 UI of drift ends 3 codes from the model's best code, where the logic bench allows one. Near code 0 the interpolator's codes there are 1.0 to 1.6 ps apart, so 0.05 UI moves the best code by 3, and E changes by only 1.6 mV over codes 61 to 1. One E measurement repeats only within 2 to 3 mV, so the search can't rank codes 0.4 mV apart. The kept code's E is 0.43 mV below the best and the lane stays error-free. No fix was made, and the check stays a listed miss.

@@ -66,12 +66,12 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - A wake search that steps 256 threshold values at each of five codes holds the data phase away from the trained code for about 10,000 words, far past the 32-word limit.
      - serious
      - The wake search moves one code at a time and turns back as soon as E falls, and the wake test counts words to the last error after the search ends, at the least opening and both drift signs.
-     - The logic bench runs the wake search after +0.05 UI and -0.05 UI of drift and counts words from pd release (6 words, no retraining). It runs at tt on the project's channel, not yet at the least opening over the corners (pending).
+     - The logic bench runs the wake search to its end after +0.05 UI, then -0.05 UI, then -0.05 UI more of drift, on the project's channel pulse and on the lane model of ff_cold, the corner of least opening (``tests/cases/wake_ff_cold.json``, written by ``benches/export_wake_case.py`` from the lane bench of the CI run of 5781ed9). Words are counted from pd release, with rx_clk stopped and the bias settling counted as lost (13 words, no retraining). At ff_cold after +0.05 UI the search ends 3 codes from the model's best code, where the bench's check allows one, and that check stays a listed miss (pending).
    * - DR12
      - The wake row would pass whatever time the bias takes to settle, because the model starts the CML as soon as pd falls and words are counted on rx_clk.
      - serious
      - The bias bench measures vbn's settling from pd release with the whole tail load, and the model takes that time. Wake is counted in word periods from pd release, including time with rx_clk stopped.
-     - The ``bias`` bench prints the settling time from pd release with the lane's whole tail load (9.6 to 14.9 ns). The wake test takes a 40 ns settling time as a parameter, not the bench's figure yet (pending).
+     - The ``bias`` bench prints the settling time from pd release with the lane's whole tail load (9.6 to 14.9 ns). The wake test takes the slowest of these, 14.84 ns at ss_hot, from the same case file, which names the bias runs it came from.
    * - DR13
      - The whole lane has no DC operating point. Newton from zero sends the npn13G2 thermal nodes to NaN, and without self-heating the clocked latches and dynamic nodes still defeat gmin and source stepping, so no transistor lane ran.
      - serious

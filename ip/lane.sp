@@ -29,25 +29,27 @@ xinterp CKIP CKIN CKQP CKQN pick pickb
 + pi_sign0 pi_sign1 rate vbn VCC VDD VSS interp
 xclkbuf pick pickb cka ckab ckb ckbb ckc ckcb vbn VCC VSS clkbuf
 
-* sample even stream on the rising edge
-xeven_plus dp dn cka ckab ep epb tap_even0 tap_even1 tap_even2 tap_even3 tap_even4 tap_even5
-+ tap_even6 VSS ofs0_0 ofs0_1 ofs0_2 ofs0_3 ofs0_4 ofs0_5 vbn VCC VDD VSS sampler mon=0
-xeven_minus dp dn cka ckab em emb tap_even0 tap_even1 tap_even2 tap_even3 tap_even4 tap_even5
-+ tap_even6 VDD ofs1_0 ofs1_1 ofs1_2 ofs1_3 ofs1_4 ofs1_5 vbn VCC VDD VSS sampler mon=0
+* sample and unroll the even stream on the rising edge
+xeven dp dn cka ckab yo yob ye yeb ep epb em emb sum_ep sum_epb sum_em sum_emb force_ea force_eb
++ vbn VCC VSS dfe_core
+xdac_even_plus sum_ep sum_epb tap_even0 tap_even1 tap_even2 tap_even3 tap_even4 tap_even5 tap_even6
++ VSS ofs0_0 ofs0_1 ofs0_2 ofs0_3 ofs0_4 ofs0_5 vbn VDD VSS sampler_dac mon=0
+xdac_even_minus sum_em sum_emb tap_even0 tap_even1 tap_even2 tap_even3 tap_even4 tap_even5 tap_even6
++ VDD ofs1_0 ofs1_1 ofs1_2 ofs1_3 ofs1_4 ofs1_5 vbn VDD VSS sampler_dac mon=0
+xsel_even sel_force0 sel_value0 force_ea force_eb vbn VCC VDD VSS sel_force
 
-* sample odd stream on the falling edge
-xodd_plus dp dn ckbb ckb op opb tap_odd0 tap_odd1 tap_odd2 tap_odd3 tap_odd4 tap_odd5
-+ tap_odd6 VSS ofs2_0 ofs2_1 ofs2_2 ofs2_3 ofs2_4 ofs2_5 vbn VCC VDD VSS sampler mon=0
-xodd_minus dp dn ckbb ckb om omb tap_odd0 tap_odd1 tap_odd2 tap_odd3 tap_odd4 tap_odd5
-+ tap_odd6 VDD ofs3_0 ofs3_1 ofs3_2 ofs3_3 ofs3_4 ofs3_5 vbn VCC VDD VSS sampler mon=0
+* sample and unroll the odd stream on the falling edge
+xodd dp dn ckbb ckb ye yeb yo yob op opb om omb sum_op sum_opb sum_om sum_omb force_oa force_ob
++ vbn VCC VSS dfe_core
+xdac_odd_plus sum_op sum_opb tap_odd0 tap_odd1 tap_odd2 tap_odd3 tap_odd4 tap_odd5 tap_odd6
++ VSS ofs2_0 ofs2_1 ofs2_2 ofs2_3 ofs2_4 ofs2_5 vbn VDD VSS sampler_dac mon=0
+xdac_odd_minus sum_om sum_omb tap_odd0 tap_odd1 tap_odd2 tap_odd3 tap_odd4 tap_odd5 tap_odd6
++ VDD ofs3_0 ofs3_1 ofs3_2 ofs3_3 ofs3_4 ofs3_5 vbn VDD VSS sampler_dac mon=0
+xsel_odd sel_force1 sel_value1 force_oa force_ob vbn VCC VDD VSS sel_force
 
 * monitor on the even clock
 xmonitor dp dn cka ckab mon monb mon_th0 mon_th1 mon_th2 mon_th3 mon_th4 mon_th5 mon_th6
 + mon_th7 ofs4_0 ofs4_1 ofs4_2 ofs4_3 ofs4_4 ofs4_5 vbn VCC VDD VSS sampler mon=1
-
-* unroll the tap
-xmux_even ep epb em emb yo yob ye yeb sel_force0 sel_value0 vbn VCC VDD VSS sel_mux
-xmux_odd op opb om omb ye yeb yo yob sel_force1 sel_value1 vbn VCC VDD VSS sel_mux
 
 * divide to 4 and 2 GHz
 xdiv4 ckc ckcb d4i d4ib d4q d4qb d4if d4ifb d4qf d4qfb div_rst vbn VCC VDD VSS div2
@@ -83,6 +85,10 @@ xdeser ck2cmos div_rst line0 line1 line2 line3 line4 line5 line6 line7 linem
 + rx_mon0 rx_mon1 rx_mon2 rx_mon3 rx_mon4 rx_mon5 rx_mon6 rx_mon7 rx_clk VDD VSS tspc_deser
 
 * estimate top-level wires
+cw_ye ye VSS 20f ; 200 um to the demux and the other stream's select
+cw_yeb yeb VSS 20f
+cw_yo yo VSS 20f
+cw_yob yob VSS 20f
 cw_line0 line0 VSS 8f
 cw_line1 line1 VSS 8f
 cw_line2 line2 VSS 8f

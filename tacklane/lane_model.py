@@ -1,6 +1,8 @@
 # Lane model for the logic bench
 
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -131,6 +133,28 @@ def code_instants(p, t, ui=UI, lead=1.3):
     """Absolute sampling instant of each code: 2 UI over 64 codes, code 0 `lead` UI ahead of the peak."""
     peak = t[int(np.argmax(p))]
     return peak - lead * ui + np.arange(CODES) * 2 * ui / CODES
+
+
+# Wake case
+
+def wake_case(path):
+    """Lane options of a wake case written by benches/export_wake_case.py, and the case itself.
+
+    The bias settling time is the slowest over the corners that the case lists.
+    """
+    case = json.loads(Path(path).read_text())
+    options = {
+        "p": 1e-6 * np.asarray(case["p_uv"], dtype=float),
+        "t": 1e-12 * np.asarray(case["t_ps"], dtype=float),
+        "t_code": 1e-12 * np.asarray(case["instants_ps"], dtype=float),
+        "ui": 1e-12 * case["ui_ps"],
+        "offsets": (1e-3 * case["offset_mv"],) * 5,
+        "noise": 1e-3 * case["noise_mv"],
+        "tap_step": 1e-3 * case["tap_step_mv"],
+        "monitor_step": 1e-3 * case["monitor_step_mv"],
+        "bias_settle": 1e-9 * case["bias_settle_ns"][case["bias_settle_corner"]],
+    }
+    return options, case
 
 
 # Eye criterion over the training's cursors
@@ -295,6 +319,7 @@ class Lane:
         self.log = []
         self.batch = []
         self.layout = self._layout()
+        self.grids = {}
 
     def _layout(self):
         # rx_data position of every time-ordered decision, for each rotation
@@ -376,10 +401,20 @@ class Lane:
         self.log.append((now, errors))
         return data, mon
 
+    def _grid(self, words):
+        # index arrays of a batch, made once for each batch length
+        if words not in self.grids:
+            bits = words * WORD_BITS
+            steps = np.arange(bits)
+            spots = WORD_BITS * np.arange(words)[:, None] + 8 * np.arange(MONITOR_BITS)[None, :]
+            self.grids[words] = steps, steps & 1, np.arange(PERIOD + bits) % PERIOD, spots
+        return self.grids[words]
+
     def _make_batch(self, words=BATCH_WORDS):
         c = self.controls
         bits = words * WORD_BITS
-        positions = (self.index + np.arange(bits)) % PERIOD
+        steps, parity, wrap, spots = self._grid(words)
+        positions = wrap[self.index:self.index + bits]
         v_period, slope_period = self._voltages()
 
         # input at each decision
@@ -389,37 +424,38 @@ class Lane:
             v = v_period[positions] + self.jitter * slope_period[positions] * self.rng.standard_normal(bits)
         v = v + self.noise * self.rng.standard_normal(bits)
 
-        # samplers
+        # samplers, with each pair of values indexed by the decision's parity
         trims = np.asarray(c.trims, dtype=float) * TRIM_STEP
         level = self.offsets[:4] + trims[:4]
-        even = np.arange(bits) % 2 == 0
-        taps = np.where(even, c.tap_even, c.tap_odd) * self.tap_step
-        high = v + np.where(even, level[0], level[2]) > taps
-        low = v + np.where(even, level[1], level[3]) > -taps
+        taps = (np.array([c.tap_even, c.tap_odd]) * self.tap_step)[parity]
+        high = v + level[[0, 2]][parity] > taps
+        low = v + level[[1, 3]][parity] > -taps
 
         # Unrolled mux loop, each stream selected by the other's latest
         # decision. Where both samplers agree, or the select is forced, the
         # decision is known; between them it holds or toggles with the last one.
-        force = np.where(even, c.sel_force & 1, (c.sel_force >> 1) & 1).astype(bool)
-        value = np.where(even, c.sel_value & 1, (c.sel_value >> 1) & 1).astype(bool)
+        force = np.array([c.sel_force & 1, c.sel_force >> 1 & 1], dtype=bool)[parity]
+        value = np.array([c.sel_value & 1, c.sel_value >> 1 & 1], dtype=bool)[parity]
         known = force | (high == low)
         known_value = np.where(force, np.where(value, high, low), high)
         toggles = np.cumsum(~known & ~high & low)
-        last = np.maximum.accumulate(np.where(known, np.arange(bits), -1))
-        start = np.where(last >= 0, known_value[np.maximum(last, 0)], bool(self.last_decision))
-        flips = toggles - np.where(last >= 0, toggles[np.maximum(last, 0)], 0)
+        last = np.maximum.accumulate(np.where(known, steps, -1))
+        seen = last >= 0
+        anchor = np.maximum(last, 0)
+        start = np.where(seen, known_value[anchor], bool(self.last_decision))
+        flips = toggles - np.where(seen, toggles[anchor], 0)
         decisions = (start ^ (flips & 1).astype(bool)).astype(int)
 
         # monitor on even line 0
-        spots = (WORD_BITS * np.arange(words)[:, None] + 8 * np.arange(MONITOR_BITS)[None, :]
-                 + 2 * self.rotation)
-        monitor = (v[spots] + self.offsets[4] + trims[4] > c.monitor * self.monitor_step).astype(int)
+        threshold = c.monitor * self.monitor_step
+        monitor = (v[spots + 2 * self.rotation] + self.offsets[4] + trims[4] > threshold).astype(int)
 
-        expected = self.bits[(positions - self.main_lag) % PERIOD]
-        errors = np.count_nonzero((decisions != expected).reshape(words, WORD_BITS), axis=1)
+        lagged = (self.index - self.main_lag) % PERIOD
+        expected = self.bits[wrap[lagged:lagged + bits]]
+        errors = np.count_nonzero((decisions != expected).reshape(words, WORD_BITS), axis=1).tolist()
         packed = self._pack(decisions.reshape(words, WORD_BITS), monitor)
-        previous = np.concatenate(([self.last_decision], decisions[WORD_BITS - 1:-1:WORD_BITS]))
-        self.batch = [(data, mon, (self.index + WORD_BITS * k) % PERIOD, int(previous[k]), int(errors[k]))
+        previous = [self.last_decision] + decisions[WORD_BITS - 1:-1:WORD_BITS].tolist()
+        self.batch = [(data, mon, (self.index + WORD_BITS * k) % PERIOD, previous[k], errors[k])
                       for k, (data, mon) in enumerate(packed)]
         self.index = (self.index + bits) % PERIOD
         self.last_decision = int(decisions[-1])
@@ -429,4 +465,4 @@ class Lane:
         placed[:, self.layout[self.rotation]] = decisions
         data = np.packbits(placed.astype(np.uint8), axis=1, bitorder="little")
         mon = np.packbits(np.asarray(monitor, dtype=np.uint8), axis=1, bitorder="little")
-        return [(int.from_bytes(d.tobytes(), "little"), int(m[0])) for d, m in zip(data, mon)]
+        return list(zip(data.view("<u8")[:, 0].tolist(), mon[:, 0].tolist()))

@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 
 CASES = [
+    "training_corner_idle_wake",
     "training_channel_idle_wake",
     "training_spec_pulse",
     "training_from_crossing",

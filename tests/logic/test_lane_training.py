@@ -5,7 +5,6 @@ import os
 
 import cocotb
 import numpy as np
-from cocotb.handle import Immediate
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
@@ -18,39 +17,7 @@ TRAINING_LIMIT_US = 3000
 
 
 class TrainingBench(Bench):
-    """The logic bench with both clocks toggled by the simulator rather than by Python."""
-
-    CLOCK_IMPL = "gpi"
-
-    async def drive_lane(self):
-        # Read the controls only after they change and write the word at once,
-        # because the simulator's own clocks leave this loop as the bench's
-        # main cost. The word is taken 2 ns later, on the rising edge.
-        dut, lane = self.dut, self.lane
-        self.packed = int(dut.controls.value)
-        cocotb.start_soon(self.follow_controls())
-        edge = dut.rx_clk_free.falling_edge
-        enable, word = dut.rx_clk_enable, dut.lane_word
-        running = None
-        self.words = 0
-        while True:
-            await edge
-            now = get_sim_time("ns") * 1e-9
-            runs = lane.update(self.packed, now)
-            if runs != running:
-                enable.value = int(runs)
-                running = runs
-            if runs:
-                data, mon = lane.word(now)
-                word.set(Immediate((mon << 64) | data))
-                self.words += 1
-
-    async def follow_controls(self):
-        controls = self.dut.controls
-        while True:
-            await controls.value_change
-            await ReadOnly()
-            self.packed = int(controls.value)
+    """The logic bench, also counting the monitor counts that the training asks for."""
 
     async def count_commands(self):
         # every toggle of the request is one data path command

@@ -3,18 +3,22 @@
 import json
 import math
 import os
+from pathlib import Path
 
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
+from cocotb.handle import Immediate
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from tacklane import lane_model, model
 
 REFCLK_NS = 8
 RX_CLK_NS = 4
 WORD_NS = 8
+DRIFT_UI = 0.05
+WAKE_CASES = Path(__file__).resolve().parents[1] / "cases"
 
 CONTROL, OVERRIDE, SEARCH, TIMING, STATUS, TIMEOUTS, RESULT, EYE, ERRORS, CURSOR, SELECT, TRIM, BUS = range(13)
 TIMING_DEFAULT = 0xFFFF0408
@@ -57,9 +61,6 @@ class Bench:
         failed = [c["name"] for c in self.checks if not c["passed"]]
         assert not failed, f"failed checks: {failed}"
 
-    # clocks toggled by Python by default, or by the simulator with "gpi"
-    CLOCK_IMPL = None
-
     async def start(self, run_lane=True):
         dut = self.dut
         dut.rst_n.value = 0
@@ -70,10 +71,9 @@ class Bench:
         dut.reg_write.value = 0
         dut.reg_read.value = 0
         dut.rx_clk_free.value = 0
-        options = {"impl": self.CLOCK_IMPL} if self.CLOCK_IMPL else {}
-        Clock(dut.refclk, REFCLK_NS, unit="ns", **options).start()
+        Clock(dut.refclk, REFCLK_NS, unit="ns", impl="gpi").start()
         await Timer(1300, unit="ps")
-        Clock(dut.rx_clk_free, RX_CLK_NS, unit="ns", **options).start()
+        Clock(dut.rx_clk_free, RX_CLK_NS, unit="ns", impl="gpi").start()
         if run_lane:
             cocotb.start_soon(self.drive_lane())
         await self.reset()
@@ -87,19 +87,38 @@ class Bench:
             await RisingEdge(self.dut.refclk)
 
     async def drive_lane(self):
-        # Take the controls on each falling edge of the free clock and hand the
-        # lane's next word to the following rising edge.
+        # Hand the lane the controls on each falling edge of the free clock and
+        # write its next word at once, for the following rising edge. The
+        # controls are read only after they change and the clocks are toggled
+        # by the simulator, because both cost more than the lane model itself.
         dut, lane = self.dut, self.lane
-        edge = FallingEdge(dut.rx_clk_free)
-        controls, enable, word = dut.controls, dut.rx_clk_enable, dut.lane_word
+        self.packed = int(dut.controls.value)
+        cocotb.start_soon(self.follow_controls())
+        edge = dut.rx_clk_free.falling_edge
+        enable, word = dut.rx_clk_enable, dut.lane_word
+        running = None
+        self.words = 0
+        self.stopped = []
         while True:
             await edge
             now = get_sim_time("ns") * 1e-9
-            runs = lane.update(int(controls.value), now)
-            enable.value = int(runs)
+            runs = lane.update(self.packed, now)
+            if runs != running:
+                enable.value = int(runs)
+                running = runs
             if runs:
                 data, mon = lane.word(now)
-                word.value = (mon << 64) | data
+                word.set(Immediate((mon << 64) | data))
+                self.words += 1
+            else:
+                self.stopped.append(now)
+
+    async def follow_controls(self):
+        controls = self.dut.controls
+        while True:
+            await controls.value_change
+            await ReadOnly()
+            self.packed = int(controls.value)
 
     async def write(self, address, value):
         dut = self.dut
@@ -174,6 +193,14 @@ def spec_lane(**options):
 def channel_lane(**options):
     p, t = lane_model.channel_pulse()
     return lane_model.Lane(p, t, lane_model.code_instants(p, t), **options)
+
+
+def wake_case():
+    """The lane options and contents of the one wake case in tests/cases."""
+    found = sorted(WAKE_CASES.glob("wake_*.json"))
+    if len(found) != 1:
+        raise RuntimeError(f"expected one wake case in {WAKE_CASES}, found {[path.name for path in found]}")
+    return lane_model.wake_case(found[0])
 
 
 def crossing_code(lane):
@@ -409,7 +436,8 @@ async def cursors_known_answer(dut):
 
 # Idle and wake
 
-async def idle_and_wake(bench, drift, label):
+async def idle_and_wake(bench, step, label):
+    """Sleep, move the sampling phase by step (s) and wake; returns (words, retrains, lost words)."""
     lane = bench.lane
     before = await bench.status()
     result = await bench.result()
@@ -430,44 +458,122 @@ async def idle_and_wake(bench, drift, label):
     bench.check(f"{label}: codes kept through idle", sleeping["code"] == result["code"]
                 and sleeping["tap"] == result["tap"])
 
-    lane.set_drift(drift)
+    # The phase moves from where the lane slept, so the kept code starts this
+    # far from the model's best.
+    kept = sleeping["code"]
+    before_drift = lane.drift
+    lane.set_drift(before_drift + step)
+    eyes = lane_model.eye_by_code(lane.p, lane.t, lane.t_code + lane.drift, lane.ui)
+    best = int(np.argmax(eyes))
+    bench.log(f"{label}: sampling phase moved {(lane.drift - before_drift) / lane.ui:+.3f} UI while idle, "
+              f"to {lane.drift / lane.ui:+.3f} UI from the trained phase; kept code {kept}, model's best now "
+              f"{best} ({(kept - best + 32) % 64 - 32:+d} codes)")
+
     lane.log.clear()
+    bench.stopped.clear()
+    measured = []
+    watcher = cocotb.start_soon(watch_search(bench, measured))
     await bench.write(CONTROL, 0)
     state = await bench.wait_for_state(["DONE", "FAIL"], 200, poll_ns=200)
+    ended = get_sim_time("ns") * 1e-9
+    watcher.cancel()
+    bench.log(f"{label}: the search measured E (mV) at codes "
+              + ", ".join(f"{code} {1e3 * eye:.2f}" for code, eye in measured))
     bench.check(f"{label}: wake returns to DONE", state == STATE["DONE"],
                 STATES[state] if state is not None else "none")
     await Timer(1000, unit="ns")
 
-    # words from pd release until the last word with a wrong bit
+    # Words from pd release until the last rx_clk period that was stopped or
+    # carried a wrong bit, through the end of the search.
     release = lane.powered_at
-    bad = [time for time, errors in lane.log if errors]
-    first = lane.log[0][0] if lane.log else math.inf
-    last = max(bad) + RX_CLK_NS * 1e-9 if bad else first
-    words = math.ceil((last - release) / (WORD_NS * 1e-9)) if release is not None else 10 ** 6
-    bench.log(f"{label}: lane error-free {words} words after pd release, "
-              f"{len(bad)} rx_clk words with errors")
+    if release is None:
+        return 10 ** 6, 10 ** 6, {}
+    word = WORD_NS * 1e-9
+    unsettled = [time for time, _ in lane.log if time - release < lane.bias_settle]
+    wrong = [time for time, errors in lane.log if errors and time - release >= lane.bias_settle]
+    stopped = [time for time in bench.stopped if time >= release]
+    lost = unsettled + wrong + stopped
+    last = max(lost) + RX_CLK_NS * 1e-9 if lost else release
+    words = math.ceil((last - release) / word - 1e-9)
+    periods = WORD_NS / RX_CLK_NS
+    parts = {"unsettled": len(unsettled) / periods, "stopped": len(stopped) / periods,
+             "wrong": len(wrong) / periods}
+    clean = words - sum(parts.values())
+    bench.log(f"{label}: lane error-free {words} words after pd release, of which {parts['unsettled']:.1f} were lost "
+              f"to the bias settling ({1e9 * lane.bias_settle:.2f} ns), {parts['stopped']:.1f} to rx_clk stopped, "
+              f"{parts['wrong']:.1f} to wrong bits after settling, and {clean:.1f} ran clean before the last of "
+              f"them; search ended {(ended - release) / word:.0f} words after pd release")
     after = await bench.status()
     retrains = (after["trains"] - before["trains"]) % 16
     bench.check(f"{label}: no full training after wake", retrains == 0, str(retrains))
     await check_training(bench, state, label)
-    return words, retrains
+    return words, retrains, parts
+
+
+async def watch_search(bench, measured):
+    # code and E of every measurement the search makes
+    sequencer = bench.dut.u_logic.u_sequencer
+    while True:
+        await RisingEdge(sequencer.measure_done)
+        await ReadOnly()
+        measured.append((int(sequencer.code.value), signed(int(sequencer.eye_now.value), 40) * CURSOR_UNIT))
+
+
+async def wake_both_ways(bench, label):
+    """Wake after the phase moves +0.05 UI from the trained phase, back, and -0.05 UI from it."""
+    lane = bench.lane
+    runs = []
+    for index, step in enumerate((DRIFT_UI, -DRIFT_UI, -DRIFT_UI), 1):
+        name = f"{label}, wake {index} after {step:+.2f} UI"
+        words, retrains, parts = await idle_and_wake(bench, step * lane.ui, name)
+        runs.append((step, words, retrains, parts))
+    return runs
+
+
+def wake_figures(bench, runs):
+    if not runs:
+        bench.figures.update({"wake_words": 10 ** 6, "wake_retrains": 10 ** 6})
+        return
+    bench.figures["wake_words"] = max(words for _, words, _, _ in runs)
+    bench.figures["wake_retrains"] = sum(retrains for _, _, retrains, _ in runs)
+    bench.figures["wake_words_plus"] = max(words for step, words, _, _ in runs if step > 0)
+    bench.figures["wake_words_minus"] = max(words for step, words, _, _ in runs if step < 0)
+    for part in ("unsettled", "stopped", "wrong"):
+        bench.figures[f"wake_{part}_words"] = max(parts.get(part, 10 ** 6) for _, _, _, parts in runs)
 
 
 @cocotb.test()
 async def training_channel_idle_wake(dut):
-    lane = channel_lane(seed=14)
+    # the bias bench's settling time, as the wake case holds it
+    options, _ = wake_case()
+    lane = channel_lane(seed=14, bias_settle=options["bias_settle"])
     bench = Bench(dut, lane, "training_channel_idle_wake")
     await bench.start()
     state = await bench.train(1500)
     result = await check_training(bench, state, "channel pulse")
-    words, retrains = [], []
-    if result is not None:
-        for drift, label in ((0.05 * lane.ui, "wake after +0.05 UI drift"), (0.0, "wake after -0.05 UI drift")):
-            count, again = await idle_and_wake(bench, drift, label)
-            words.append(count)
-            retrains.append(again)
-    bench.figures["wake_words"] = max(words) if words else 10 ** 6
-    bench.figures["wake_retrains"] = sum(retrains) if retrains else 10 ** 6
+    runs = await wake_both_ways(bench, "channel pulse") if result is not None else []
+    wake_figures(bench, runs)
+    bench.save()
+
+
+@cocotb.test()
+async def training_corner_idle_wake(dut):
+    options, case = wake_case()
+    lane = lane_model.Lane(seed=21, **options)
+    bench = Bench(dut, lane, "training_corner_idle_wake")
+    corner, slowest = case["corner"], case["bias_settle_corner"]
+    bench.log(f"wake case at {corner}, the least opening of {case['opening_16g_ui'][corner]} UI, from the "
+              f"{case['source']}; bias settling {case['bias_settle_ns'][slowest]} ns at {slowest}, "
+              f"from the {case['bias_source']}")
+    await bench.start()
+
+    # The sweep spans eight codes either side of the coarse lock instead of 32,
+    # because the lane bench trains this corner with the whole sweep and the
+    # wake search does not read the span.
+    state = await bench.train(1500, search=0x00080100)
+    result = await check_training(bench, state, f"{corner} model")
+    runs = await wake_both_ways(bench, f"{corner} model") if result is not None else []
+    wake_figures(bench, runs)
     bench.save()
 
 

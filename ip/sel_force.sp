@@ -1,30 +1,5 @@
-* sel_mux
-.subckt sel_mux ap an bp bn sp sn yp yn force value vbn vcc vdd vss
-
-* load the output
-xryp vcc yp vss rppd w=2u l=1.736u ; 260 ohm, 0.3 V swing at the slow corner where rppd is 9% high
-xryn vcc yn vss rppd w=2u l=1.736u
-
-* pass a or b
-xqap yn ap pass_a vss npn13G2 Nx=1
-xqan yp an pass_a vss npn13G2 Nx=1
-xqbp yn bp pass_b vss npn13G2 Nx=1
-xqbn yp bn pass_b vss npn13G2 Nx=1
-
-* shift the select down one VBE
-xqfp vcc sp follow_p vss npn13G2 Nx=1
-xqfn vcc sn follow_n vss npn13G2 Nx=1
-xmfp follow_p vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=2 ; 0.2 mA
-xmfn follow_n vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=2
-
-* steer the tail to a or b
-xqsa pass_a follow_p tail vss npn13G2 Nx=1
-xqsb pass_b follow_n tail vss npn13G2 Nx=1
-xmt tail vbn vss vss sg13_hv_nmos w=10u l=1u ng=2 m=10 ; 1 mA
-
-* override the select
-xqoa pass_a force_a tail vss npn13G2 Nx=2 ; two emitters halve the drop at 1 mA, so the live pair keeps under 1% of the tail
-xqob pass_b force_b tail vss npn13G2 Nx=2
+* sel_force
+.subckt sel_force force value force_a force_b vbn vcc vdd vss
 
 * decode force and value
 xmvp value_n value vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -72,13 +47,9 @@ xmca force_a shift_a_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmcb force_b shift_b_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * wire loads
-cw_yp yp vss 20f ; 200 um to the demux and the other mux
-cw_yn yn vss 20f ; 200 um to the demux and the other mux
-cw_follow_p follow_p vss 2f ; 10 um
-cw_follow_n follow_n vss 2f ; 10 um
 cw_force_a force_a vss 4f ; 20 um from the shifter to the override pair
 cw_force_b force_b vss 4f ; 20 um from the shifter to the override pair
 cw_shift_a_n shift_a_n vss 1f
 cw_shift_b_n shift_b_n vss 1f
 
-.ends sel_mux
+.ends sel_force

@@ -7,44 +7,46 @@ The sampling instant sits ahead of the pulse peak, so most of the residual ISI f
 ## Block diagram
 
 ```
- PADP/PADN ─ rx_term ─ ctle ─┬─ sampler x4 (even +h, even −h, odd +h, odd −h) ─ sel_mux x2 ─ demux14 x2 ─ cml2cmos x8 ─┐
+ PADP/PADN ─ rx_term ─ ctle ─┬─ dfe_core x2 (samplers at +h and −h, select mux) ─────────── demux14 x2 ─ cml2cmos x8 ─┐
                              └─ sampler (monitor) ─ mon_retime ─ cml2cmos ──────────────────────────────────────────────┤
  CKI/CKQ (8 GHz) ─ interp ─ clkbuf ─┬─ samplers                                                                          │
                                     └─ div2 (4 GHz) ─ div2 (2 GHz) ─ demux14, mon_retime, cml2cmos (clock) ─ tspc_deser ◀┘
                                                                                   rx_data[64], rx_mon[8], rx_clk (250 MHz)
 ```
 
-Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/lane.sp` joins them with the ports of the architecture. The channel in `channel/` is the project's own RLGC ladder of a line-card trace and connector, and is not part of the IP.
+Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/lane.sp` joins them with the ports of the architecture. Each stream's dfe_core holds the CML of its two data samplers and its select mux, and is drawn. Its tap and trim DACs (`sampler_dac`) and its select override decoder and level shifter (`sel_force`) stay schematic blocks beside it. The channel in `channel/` is the project's own RLGC ladder of a line-card trace and connector, and is not part of the IP.
 
 ## Results
 
-The transistor lane carries PRBS7 from the bench driver through the channel to the 64-bit word without error at all four corners, with the interpolator code, tap codes and offset trims that rx_logic found on each corner's model. Every transistor figure below is from the schematic with estimated wire loads, because no block is drawn yet. Model figures are estimates at 1e-12 with 0.5 ps rms random jitter, the 2 mV rms input noise and the sampler's own noise.
+The transistor lane carries PRBS7 from the bench driver through the channel to the 64-bit word without error at all four corners, with the interpolator code, tap codes and offset trims that rx_logic found on each corner's model. The data samplers and select muxes are the extraction of the drawn dfe_core (capacitance only). Every other block is its schematic with estimated wire loads. Model figures are estimates at 1e-12 with 0.5 ps rms random jitter, the 2 mV rms input noise and the sampler's own noise.
 
-The lane and model figures come from `signoff sim signoff/lane.toml lane --corner C` at each corner on the tree of commit d166dfb, run outside CI. The sampler and DFE figures come from `signoff sim` of the `sampler` and `dfe` benches at each corner on the sampler netlist of that commit, the interpolator figures from `signoff sim` of the `interp` bench on that commit, and the others from the CI run of commit 70d2c33 (`.ci/run` on a clean clone), whose blocks they test are unchanged. CI runs every one of these benches at every corner.
+The lane and model figures come from `signoff sim signoff/lane.toml lane --corner C` at each corner, and the DFE loop from `signoff sim signoff/lane.toml dfe --corner C`, on the tree of the commit that put the drawn core into the lane, run outside CI. The sampler figures come from the `sampler` bench at each corner in the CI run of commit 5781ed9, whose sampler devices and bench the schematic `sampler` still has, the interpolator figures from the `interp` bench on commit d166dfb, and the others from the CI run of commit 70d2c33, whose blocks they test are unchanged. CI runs every one of these benches at every corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bits in error at 16 Gb/s, of 128 compared | 0 | 0 | 0 | 0 | 0, 127 bits or more (after extraction) |
+| PRBS7 bits in error at 16 Gb/s, of 128 compared | 0 | 0 | 0 | 0 | 0, 127 bits or more |
 | Errors at the second-best word alignment | 64 | 64 | 64 | 64 | |
-| Eye height at the sampler input, trained phase, against ±h | 384 mV | 380 mV | 407 mV | 375 mV | 60 mV at the slow corners (after extraction) |
-| Eye width at the sampler input | 0.934 UI | 0.927 UI | 0.927 UI | 0.918 UI | |
-| Model against transistors, eye height | 1.0% | 1.4% | 0.5% | 0.3% | 20% |
-| Model against transistors, eye width | 1.0% | 2.8% | 1.7% | 0.9% | 20% |
-| Energy at 16 Gb/s | 8.28 pJ/bit | 7.69 pJ/bit | 7.85 pJ/bit | 8.88 pJ/bit | 10 pJ/bit at tt |
+| Decision instant of the extracted data sampler ahead of its clock crossing | 19.4 ps | 22.5 ps | 23.5 ps | 17.3 ps | |
+| Offset of the extracted data sampler before trim | 5.2 mV | 6.2 mV | 6.2 mV | 4.2 mV | |
+| Eye height at the sampler input, trained phase, against ±h | 369 mV | 371 mV | 396 mV | 369 mV | 60 mV at the slow corners |
+| Eye width at the sampler input | 0.923 UI | 0.915 UI | 0.918 UI | 0.912 UI | |
+| Model against transistors, eye height | 1.8% | 2.1% | 2.7% | 0.9% | 20% |
+| Model against transistors, eye width | 1.6% | 3.8% | 2.5% | 1.4% | 20% |
+| Energy at 16 Gb/s | 8.29 pJ/bit | 7.69 pJ/bit | 7.85 pJ/bit | 8.88 pJ/bit | 10 pJ/bit at tt |
 | VCC and VDD current of the lane | 52.1 and 1.98 mA | 50.9 and 1.83 mA | 52.0 and 1.84 mA | 53.1 and 2.18 mA | |
-| DR5 capture margins at the first demux latch, early and late | 49 and 73 ps | 43 and 77 ps | 45 and 76 ps | 53 and 70 ps | |
-| Latency from launch to the rx_clk edge that reads the word | 124.5 UI | 130.4 UI | 129.7 UI | 120.2 UI | |
-| vbn within 1%, and the first compared bit | 7.1 and 12.9 ns | 9.5 and 9.8 ns | 8.0 and 8.5 ns | 9.3 and 10.5 ns | |
+| DR5 capture margins at the first demux latch, early and late | 46 and 77 ps | 38 and 82 ps | 42 and 79 ps | 51 and 73 ps | |
+| Latency from launch to the rx_clk edge that reads the word | 124.5 UI | 130.5 UI | 129.8 UI | 120.3 UI | |
+| vbn within 1%, and the first compared bit | 7.1 and 12.9 ns | 9.5 and 9.8 ns | 8.0 and 8.5 ns | 9.3 and 10.7 ns | |
 | Pads' mean differential voltage over one PRBS7 period | 3.1 mV | 3.1 mV | 3.1 mV | 2.9 mV | 5 mV |
-| Logic's code against the model's own search | −1 | 0 | 0 | −3 | |
-| Offset of the model's sampling instant from the transistors' | 0.6 ps | 0.9 ps | 0.6 ps | 0.4 ps | |
-| Horizontal opening at 16 Gb/s (model) | 0.752 UI | 0.769 UI | 0.767 UI | 0.734 UI | 0.25 UI (stretch 0.35) |
-| Horizontal opening at 8 Gb/s (model) | 0.859 UI | 0.866 UI | 0.879 UI | 0.848 UI | 0.35 UI |
+| Logic's code against the model's own search | −1 | −1 | 0 | −1 | |
+| Offset of the model's sampling instant from the transistors' | 0.8 ps | 1.1 ps | 0.9 ps | 0.5 ps | |
+| Horizontal opening at 16 Gb/s (model) | 0.723 UI | 0.737 UI | 0.753 UI | 0.719 UI | 0.25 UI (stretch 0.35) |
+| Horizontal opening at 8 Gb/s (model) | 0.833 UI | 0.836 UI | 0.869 UI | 0.837 UI | 0.35 UI |
 | Sampler noise, input-referred | 1.72 mV | 1.96 mV | 1.44 mV | 1.50 mV | |
 | Sampler offset after trim, worst of 20 mismatch samples | 1.30 mV | 1.35 mV | 1.40 mV | 1.05 mV | 8 mV |
 | Sampler offset before trim, worst of 20 samples | 35 mV | 48.75 mV | 25 mV | 25 mV | reported |
 | Sampler clock to output | 9.7 ps | 13.4 ps | 9.9 ps | 7.2 ps | 25 ps |
-| DFE loop, sampler clock to the other stream's mux output | 32.2 ps | 41.4 ps | 34.3 ps | 25.4 ps | 55 ps |
+| DFE loop, sampler clock to the other stream's mux output | 39.0 ps | 49.6 ps | 41.2 ps | 30.9 ps | 55 ps (62.5 ps on the core's own configuration) |
 | Interpolator INL at 8 GHz, backward steps | 4.42 deg, 0 | 2.58 deg, 0 | 3.45 deg, 0 | 8.69 deg, 0 | 15 deg, 0 |
 | Interpolator INL at 4 GHz | 6.90 deg | 5.53 deg | 5.50 deg | 11.22 deg | reported |
 | Sampler clock duty-cycle error | 0.12 ps | 0.08 ps | 0.21 ps | 0.13 ps | 2 ps |
@@ -54,23 +56,43 @@ The lane and model figures come from `signoff sim signoff/lane.toml lane --corne
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| rx_logic self-checking bench | 0 failures, exhausted flag raised, 0 unknown bits after reset | 0, 1, 0 | bench `logic`, `signoff sim` on commit d166dfb |
-| Words after wake until error-free, after a 0.05 UI drift | 6, with no retraining | 32 | same run |
+| rx_logic self-checking bench | 1 failure (the wake search at ff_cold, listed in `signoff/pending`), exhausted flag raised, 0 unknown bits after reset | 0, 1, 0 | bench `logic`, `signoff sim` on the logic and model sources of the commit that put the drawn core into the lane |
+| Words from pd release until error-free after idle and ±0.05 UI of drift, at the least opening (ff_cold model) and on the channel pulse | 13, with no retraining (2 words of bias settling, 4 with rx_clk stopped) | 32 | bench `logic`, `signoff sim` on the logic and model sources of the same commit |
+| Cursors measured by rx_logic's counters on a known pulse, largest error | 0.094 mV | 2.5 mV (project row) | same run |
 | Forced select-mux swing over its own swing, takeover | 1.004 to 1.007, 0.36 to 0.77 ns | 0.95, 3 ns | bench `selforce`, CI of 70d2c33 |
 | Channel loss at 8 GHz | 14.0 dB | 14 dB | `tests/test_channel.py` |
 | E of the Gaussian pulse, centre and 0.5 T early, over r−3 to r7 | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | `tests/test_model.py` |
 
-A planted slip in the model's eye prediction (`tests/faults/model_eye_off_by_one.patch`) moves the model's eye height at tt to −455 mV against the transistors' 384 mV, an error of 218%, when the lane bench's figures are computed again, with the patch applied, from the tt run of commit d166dfb named above. Every row that is not met yet is listed in `signoff/pending`, and `doc/corners.rst` gives the block benches at four crossed corners.
+A planted slip in the model's eye prediction (`tests/faults/model_eye_off_by_one.patch`) moved the model's eye height at tt to −455 mV against the transistors' 384 mV, an error of 218%, when the lane bench's figures were computed again, with the patch applied, from the tt run of commit d166dfb. Every row that is not met yet is listed in `signoff/pending`, and `doc/corners.rst` gives the block benches at four crossed corners.
 
-![Model eye](doc/img/eye_tt.png) ![Model bathtub](doc/img/bathtub_tt.png)
+![Model eye](doc/img/eye_tt.png) ![Model bathtub](doc/img/bathtub_16g_8g.png)
 
-The eye and bathtub are drawn by `benches/plots.py` from the `model.npz` that the lane bench writes in its run folder, here from the tt run of commit d166dfb named above.
+The eye and the bathtubs at 16 and 8 Gb/s are drawn by `benches/plots.py eye` and `benches/plots.py bathtub` from the `model.npz` that the lane bench writes in its run folder, here from the tt run of the CI of commit 5781ed9, on the schematic samplers. `benches/plots.py training` and `benches/plots.py offset` draw the training trace and the sampler offsets before and after trim (`doc/img/training_trace.png`, `doc/img/offset_trim.png`) from the same run.
+
+## The drawn DFE core
+
+![dfe_core layout](doc/img/dfe_core_layout.png)
+
+`layout/dfe_core.py` draws dfe_core with KLayout's Python module (`make layout` writes `build/gds/dfe_core.gds`, `make layout-image` redraws the picture). It places the kit's fixed npn13G2 cell and the kit's PCells for rppd, cap_cmim and the hv nmos tails, and draws every wire. Sampler a, the mux and sampler b, mirrored, sit side by side over four npn rows, with the loads along the top and the tails along the bottom. Each pair is mirrored about its own axis, and the p and n wires of each pair have equal routed lengths (clock 105 um, slave outputs 80.5 um, mux output 37.6 um). The cell is 120.2 by 58.0 um. `signoff run signoff/dfe_core.toml` checks it with the kit's DRC deck and LVS, extracts it, and runs the DFE bench on it at every corner. The lane's configuration simulates the same extraction.
+
+| Net | Schematic estimate | Extracted |
+|---|---|---|
+| Slave outputs ap, an (and bp, bn) | 15 fF | 10.2 fF |
+| Preamplifier outputs | 3 fF | 7.2 fF |
+| Master outputs | 3 fF | 12.3 fF |
+| Select followers | 2 fF | 8.1 fF |
+| Mux output inside the core | part of 20 fF | 6.1 and 5.8 fF |
+| DAC summing nodes | 4 fF | 0.9 fF |
+| Sampler clock pair | none | 18.1 and 16.9 fF |
+| Data pair | none | 14.5 and 15.0 fF |
+
+The figures are each net's whole capacitance in `build/extracted/dfe_core.spice`. With the extraction the DFE loop at tt grew from 32.2 to 39.0 ps and at ss_hot from 41.4 to 49.6 ps, and the eye height at ss_hot fell from 380 to 371 mV, against the schematic with estimated wire loads (`doc/design_failures.rst`).
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the build machine. Only a last line of SIGNOFF PASS is signed off. Until every row is met the run ends SIGNOFF OPEN, and every row that is not met yet, with every part not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
-`signoff/lane.toml` holds the lane's configuration. It includes `signoff/lane.limits.toml`, an unchanged copy of the locked limits, and adds the project's own rows for the CTLE, bias, interpolator, sampler and select override.
+`signoff/lane.toml` holds the lane's configuration. It includes `signoff/lane.limits.toml`, an unchanged copy of the locked limits, and adds the project's own rows for the CTLE, bias, interpolator, sampler, select override and the logic's cursor counters. `signoff/dfe_core.toml` holds the drawn core's own configuration, with its DRC, LVS, extraction and DFE loop.
 
 ## Getting started
 
@@ -78,7 +100,7 @@ Two commands do all the set-up on a fresh machine with the PDK, ngspice, Yosys, 
 
 ```
 make lane    # the transistor lane at the typical corner
-make test    # unit tests, then signoff run on signoff/lane.toml
+make test    # the layout, unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make lane` installs the Python packages that the benches import, characterises the blocks at tt, trains the model, runs the transistor lane and prints every figure. `make test` is the command that CI runs, with the transistor lane at all four corners. `make crossed` runs the block benches once at each crossed corner of `corners/crossed.toml` (slow and cold at high supply, fast and hot at low supply, and the passives' corners against the transistors'), outside CI.
