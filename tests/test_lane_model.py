@@ -9,7 +9,7 @@ from tacklane import lane_model, model
 from tacklane.prbs import PERIOD
 
 IP = Path(__file__).resolve().parent.parent / "ip"
-SAMPLERS = ["xeven_plus", "xeven_minus", "xodd_plus", "xodd_minus", "xmonitor"]
+DACS = ["xdac_even_plus", "xdac_even_minus", "xdac_odd_plus", "xdac_odd_minus"]
 
 
 def time_ordered(lane, data):
@@ -96,30 +96,54 @@ def inverted(devices, net):
 
 
 def test_lane_wires_the_control_pins_to_the_blocks():
+    dac_ports = subcircuit("sampler_dac")[0]
     sampler_ports = subcircuit("sampler")[0]
+    core_ports = subcircuit("dfe_core")[0]
     interp_ports = subcircuit("interp")[0]
     lane = subcircuit("lane")[1]
-    for index, name in enumerate(SAMPLERS):
+    for index, name in enumerate(DACS):
         nets, model_name, _ = lane[name]
-        wiring = dict(zip(sampler_ports, nets))
-        assert model_name == "sampler"
+        wiring = dict(zip(dac_ports, nets))
+        assert model_name == "sampler_dac"
         assert [wiring[f"ofs{bit}"] for bit in range(5)] + [wiring["ofsneg"]] == [f"ofs{index}_{bit}" for bit in range(6)]
+
+        # each DAC feeds its own sampler of the stream's core, plus to a and minus to b
+        stream, side = name.split("_")[1:]
+        core = dict(zip(core_ports, lane[f"x{stream}"][0]))
+        sampler = "a" if side == "plus" else "b"
+        assert (wiring["sum_p"], wiring["sum_n"]) == (core[f"sum_{sampler}p"], core[f"sum_{sampler}n"])
+        assert wiring["thneg"] == ("VSS" if side == "plus" else "VDD")
     monitor = dict(zip(sampler_ports, lane["xmonitor"][0]))
+    assert lane["xmonitor"][1] == "sampler"
+    assert [monitor[f"ofs{bit}"] for bit in range(5)] + [monitor["ofsneg"]] == [f"ofs4_{bit}" for bit in range(6)]
     assert [monitor[f"th{bit}"] for bit in range(7)] + [monitor["thneg"]] == [f"mon_th{bit}" for bit in range(8)]
     interp = dict(zip(interp_ports, lane["xinterp"][0]))
     assert (interp["signi"], interp["signq"]) == ("pi_sign0", "pi_sign1")
     assert [interp[f"w{cell}"] for cell in range(16)] == [f"pi_weight{cell}" for cell in range(16)]
 
 
-def test_sampler_sign_pins_lower_the_threshold_when_high():
-    _, sampler = subcircuit("sampler")
+def with_dac(cml, sum_p="sum_p", sum_n="sum_n"):
+    """A sampler's CML devices with its DAC's, the DAC's summing nets renamed to the sampler's."""
+    rename = {"sum_p": sum_p, "sum_n": sum_n}
+    devices = dict(cml)
+    for name, (nets, model_name, parameters) in subcircuit("sampler_dac")[1].items():
+        devices[f"{name}_dac"] = ([rename.get(net, net) for net in nets], model_name, parameters)
+    return devices
+
+
+@pytest.mark.parametrize("sampler", ["monitor", "a", "b"])
+def test_sampler_sign_pins_lower_the_threshold_when_high(sampler):
+    if sampler == "monitor":
+        devices = with_dac(subcircuit("sampler")[1])
+    else:
+        devices = with_dac(subcircuit("dfe_core")[1], f"sum_{sampler}p", f"sum_{sampler}n")
     for sign, magnitude in (("ofsneg", [f"ofs{bit}" for bit in range(5)]),
                             ("thneg", [f"th{bit}" for bit in range(7)])):
-        assert threshold_shift(sampler, sign) == -1
-        assert threshold_shift(sampler, inverted(sampler, sign)) == 1
-        unit = switched_from(sampler, magnitude[0])[1][0]
+        assert threshold_shift(devices, sign) == -1
+        assert threshold_shift(devices, inverted(devices, sign)) == 1
+        unit = switched_from(devices, magnitude[0])[1][0]
         for bit, pin in enumerate(magnitude):
-            assert switched_from(sampler, pin)[1] == [unit * 2 ** bit] * 2, pin
+            assert switched_from(devices, pin)[1] == [unit * 2 ** bit] * 2, pin
 
 
 def test_interpolator_sign_pins_select_the_positive_pairs_when_high():
