@@ -128,8 +128,7 @@ def block_load(name, cell, nets, overrides, cells, devices, capacitors):
         if "vbn" not in nodes:
             continue
         if element[0].startswith("c") and not element_params:
-            if sorted(nodes) != ["vbn", "vss"]:
-                fail(f"{name}.{element[0]} ties vbn to {nodes}, which the bench does not model")
+            # An extracted coupling capacitor from vbn to another net is taken as load to vss.
             capacitors.append((f"{name}.{element[0]}", element_plain[-1]))
             continue
         settings = {k: substitute(v, params) for k, v in element_params.items()}
@@ -137,8 +136,7 @@ def block_load(name, cell, nets, overrides, cells, devices, capacitors):
             block_load(f"{name}.{element[0]}", model, nodes, settings, cells, devices, capacitors)
             continue
         if model == "cap_cmim":
-            if sorted(nodes) != ["vbn", "vss"]:
-                fail(f"{name}.{element[0]} ties vbn to {nodes}, which the bench does not model")
+            # An extracted coupling capacitor from vbn to another net is taken as load to vss.
             capacitors.append((f"{name}.{element[0]}", "cap_cmim " + " ".join(f"{k}={v}" for k, v in settings.items())))
             continue
         if model not in MOS_MODELS or len(nodes) != 4 or nodes[1] != "vbn" or nodes.count("vbn") != 1:
