@@ -8,7 +8,7 @@ CONFIG := signoff/lane.toml
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-lane: setup
+lane: setup layout
 	signoff sim $(CONFIG) lane --corner tt
 
 # the block benches once at each crossed corner, outside CI
@@ -22,7 +22,7 @@ crossed: setup
 	  grep -v '^Not a sign-off' build/crossed/$$bench-$$corner.log; \
 	done; done; exit $$status
 
-model: setup
+model: setup layout
 	signoff sim $(CONFIG) model --corner tt
 
 channel: setup

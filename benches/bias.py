@@ -16,6 +16,10 @@ bench.NAME = "bias"
 MOS_MODELS = ("sg13_hv_nmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_lv_pmos")
 
 # run timing
+# After the 1% settling the tails still carry a 0.1 to 0.2% remainder that decays with a time
+# constant of 17 to 20 ns, and the VCC current in power-down keeps falling over the whole idle.
+# The drift check, the ripple, the final currents and the power-down currents therefore depend
+# on these spans, so shortening them changes the figures.
 RAMP = 1e-9
 IDLE_START = 150e-9
 RELEASE = 250e-9
@@ -145,13 +149,16 @@ def block_load(name, cell, nets, overrides, cells, devices, capacitors):
                         "bulk": nodes[3], "settings": settings})
 
 
+def number(text):
+    """A parameter value, plain or a braced expression with u, n and m suffixes, as a float."""
+    text = text.strip("{}")
+    scale = {"u": "e-6", "n": "e-9", "m": "e-3"}
+    text = re.sub(r"(\d)([unm])\b", lambda m: m.group(1) + scale[m.group(2)], text)
+    return float(eval(text, {"__builtins__": {}}))
+
+
 def gate_area_um2(device):
     """Drawn gate area of one load device, in um2."""
-    def number(text):
-        text = text.strip("{}")
-        scale = {"u": "e-6", "n": "e-9", "m": "e-3"}
-        text = re.sub(r"(\d)([unm])\b", lambda m: m.group(1) + scale[m.group(2)], text)
-        return float(eval(text, {"__builtins__": {}}))
     settings = device["settings"]
     return number(settings["w"]) * number(settings["l"]) * number(settings.get("m", "1")) * 1e12
 
@@ -159,9 +166,13 @@ def gate_area_um2(device):
 # Deck
 
 def load_lines(devices, capacitors):
-    """The lane's tails as load: drains on one held source per geometry, sources held at vss."""
-    groups = {}
-    lines = ["* lane load on vbn"]
+    """The lane's tails as load: drains on one held source per geometry, sources held at vss.
+
+    Devices whose settings match apart from m share all four nodes here and are written as one
+    instance with their m summed. The PSP multiplier scales every current and charge, so the
+    load stays the same while the deck's cost per time step falls about tenfold.
+    """
+    groups, joined = {}, {}
     for device in devices:
         if device["bulk"] != "vss":
             fail(f"{device['name']} has its bulk on {device['bulk']}")
@@ -169,14 +180,22 @@ def load_lines(devices, capacitors):
         key = (device["model"], settings["w"], settings["l"])
         group = groups.setdefault(key, f"load{len(groups)}")
         # A source on an inner node is a DAC switch, held on, which keeps the most gate charge.
-        body = " ".join(f"{k}={v}" for k, v in settings.items())
-        lines.append(f"x{device['name'].replace('.', '_')} d_{group} vbn 0 0 {device['model']} {body}")
+        body = " ".join(f"{k}={v}" for k, v in settings.items() if k != "m")
+        entry = joined.setdefault((group, device["model"], body), {"count": 0, "m": 0.0})
+        entry["count"] += 1
+        entry["m"] += number(settings.get("m", "1"))
+    lines = ["* lane load on vbn"]
+    for index, ((group, model, body), entry) in enumerate(joined.items()):
+        if entry["m"] != round(entry["m"]):
+            fail(f"the {model} {body} gates on vbn add up to m={entry['m']}, not a whole number")
+        lines.append(f"x{group}_{index} d_{group} vbn 0 0 {model} {body} m={round(entry['m'])}"
+                     f" ; {entry['count']} devices")
     for (model, width, length), group in groups.items():
         lines.append(f"v{group} d_{group} 0 {LOAD_DRAIN} ; {model} w={width} l={length}")
     for name, value in capacitors:
         lines.append(f"x{name.replace('.', '_')} vbn 0 {value}" if value.startswith("cap_cmim")
                      else f"c{name.replace('.', '_')} vbn 0 {value}")
-    return lines, groups
+    return lines, groups, len(joined)
 
 
 def bench_deck(corner, load, groups):
@@ -285,7 +304,8 @@ def main():
         fail("no gate on vbn was found in the lane")
     area = sum(gate_area_um2(device) for device in devices)
     log(f"{len(devices)} load devices on vbn, {area:.0f} um2 of gate, {len(capacitors)} capacitors")
-    load, groups = load_lines(devices, capacitors)
+    load, groups, instances = load_lines(devices, capacitors)
+    log(f"load written as {instances} instances")
 
     # run power-up, idle and wake in one transient
     run_deck(corner, "bias_tran", bench_deck(corner, load, groups))

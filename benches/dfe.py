@@ -17,7 +17,8 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 20e-12
 STEP = 1e-12
-MAX_STEP = 3e-12
+# At 4 ps the loop read 39.10 ps at tt on the extracted core, against 39.0 ps at 3 ps, in half the CPU time.
+MAX_STEP = 4e-12
 RAMP = 0.5e-9
 
 # data at collector level, each side about vcc - 0.2 V

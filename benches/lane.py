@@ -2,8 +2,6 @@
 # Lane bench
 
 import argparse
-import hashlib
-import json
 import sys
 from pathlib import Path
 
@@ -20,13 +18,6 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 20e-12
 STEP = 1e-12
-# At 5 ps the trapezoidal steps let an npn13G2 thermal node run to NaN ("temperature limiting
-# function received NaN" or "timestep too small") in the whole lane and in the front end, with
-# either solver, once the smooth clocks no longer cut the step. At 4 ps the front end did the
-# same 4.5 ns after power-up, while its samplers sat at zero input, once the DFE cores came
-# without their inner wire loads (the extraction carries them). The decks reach this limit
-# between data edges, so it sets their cost.
-MAX_STEP = 3e-12
 SEED = 0x7F
 LOGIC_SEED = 1
 # input noise of the statistical eye, to which the sampler's own noise is added
@@ -35,41 +26,68 @@ INPUT_NOISE = 2e-3
 MONITOR_TAP_RATIO = 1.25
 
 # start-up from zero
-# The whole lane has no DC operating point, so every deck starts with uic from zero
-# and ramps the supplies, IREF and the common modes in over RAMP. The bias brings every
-# tail within 1% 10 to 16 ns after power-up, so block measurements begin at SETTLE.
+# The whole lane has no DC operating point, so every deck starts with uic from zero and ramps
+# the supplies, IREF and the common modes in over RAMP. The bench clocks and data stay idle
+# while the bias settles, and ngspice crosses that time at IDLE_STEP. A step_limit element
+# bounds the step to CLOCKED_STEP from just before START, where the clocks start, and to
+# RAMP_STEP over the supply ramp and the first bias boost. At 50 ps an npn13G2 thermal node
+# ran to NaN during the bias start-up, and at 20 ps the sampler deck's step collapsed in a
+# select override 1.9 ns after power-up. With the clocks running, 5 ps sent the clock's
+# cml2cmos thermal node to NaN within 0.1 ns of the clock start in the whole lane at tt, 8 ps
+# the monitor's clock pair in the clock deck with either integration method, and 6 ps the same
+# pair 2.5 ns into the pulse deck. 4 ps ran at about 41 CPU-s per simulated ns of the whole
+# lane against 53 at 3 ps. Every tail is within 1% 10 to 16 ns after power-up
+# over the corners, and each deck checks its own tails against its first measured moment.
 RAMP = 1e-9
 IREF = 50e-6
-SETTLE = 16e-9
+IDLE_STEP = 20e-12
+CLOCKED_STEP = 4e-12
+RAMP_STEP = 10e-12
+RAMP_SPAN = 4e-9
+START = 144 * PERIOD
+LIMIT_LEAD = 0.1e-9
+# The sampler deck loads the bias with one core's tails alone, and there its tails settle
+# within 1% only about 19 ns after power-up at ss_hot, so its clocks start later.
+SAMPLER_START = 176 * PERIOD
 CLOCK_SWING = 0.3
 DATA_SWING = 0.4
+TAIL_SPAN = 1e-9
+TAIL_BAND = 0.01
+# Each deck measures from TAIL_SPAN after its clocks start at the earliest, so the average of
+# a tail's current no longer holds the idle state, whose mean differs from the clocked one by
+# 0.1 to 1% at tt.
 
-# pulse record, long enough for the skin-effect tail to fall below TAIL_LIMIT
+# pulse record, long enough for the skin-effect tail to fall below TAIL_LIMIT or to be fitted
+PULSE_DELAY = 12 * PERIOD
 PULSE_LEAD = 4
 PULSE_SPAN = 64
 TAIL_LIMIT = 0.1e-3
 TAIL_FIT = 16
 TAIL_EXTEND = 400
 
+# interpolator code sweep, one code every CODE_DWELL from CODE_DELAY after START
+CODE_DELAY = 8 * PERIOD
+CODE_DWELL = 2 * PERIOD
+
 # lane deck timing
-# The bits start soon after the ramp and run through the bias start-up. The lane compares the
-# first two whole words whose bits were all sent SETTLE_MARGIN after vbn settled in the corner's
-# front-end deck, which reads vbn on fewer tails than the lane. div_rst is released so that the
-# third word after the release is the first of them. The first word holds bits shifted in before
-# the dividers ran, and the oldest bits of the second passed the demux while its dividers were
-# starting (4 errors at tt). The k-th word's oldest bit was sent k - 1 word periods less
-# WORD_LEAD after the release or later, and the k-th word is read at most RESET_TO_WORD plus
-# k - 1 word periods after it. Over the corners the first word comes 3.0 to 4.14 ns after the
-# release, one shift later at ss_hot with an early release, and WORD_LEAD, the latency less
-# that time, is 4.0 to 4.5 ns. The sampler clock reaches its full swing 2.5 to 3.8 ns after
-# power-up in the front-end deck, up to 0.7 ns later in the whole lane, and the release comes
-# CLOCK_MARGIN after it does in the front-end deck.
-FIRST_BIT = 16 * PERIOD + UI / 2
-CLOCK_MARGIN = 1.5e-9
-SETTLE_MARGIN = 1e-9
-WORD_LEAD = 4.5e-9
+# A compared word must hold only bits that the samplers took with their clock running for
+# CLOCK_RUN and that the demux took with its dividers running. Each word holds the bits sampled
+# from about 7.6 ns to 3.6 ns before the rx_clk edge that reads it. With div_rst released
+# 0.5 ns after the clocks started, the earliest bits of the second word came 0.2 ns after the
+# start and 3 of them were wrong at tt, and with the release 1.5 ns after the start, 4 bits of
+# the second word passed the demux before its dividers ran. So div_rst is released while the
+# clocks are still idle, the dividers start with them, and the lane compares the third and
+# fourth words. Over the corners the first word edge comes 3.0 to 4.14 ns after the dividers
+# start, and the deck ends READ_MARGIN after the fourth. The lane's clocks start at
+# LANE_START, earlier than in the block decks, because its first compared bit comes 3.6 ns
+# after the start and every tail has settled by then. The bits start DATA_LEAD before the
+# clocks, so every compared bit has a full channel history.
+LANE_START = 120 * PERIOD
+DATA_LEAD = 64 * UI
+FIRST_BIT = LANE_START - DATA_LEAD + UI / 2
+CLOCK_RUN = 1e-9
+RELEASE_LEAD = 0.5e-9
 RESET_TO_WORD = 4.2e-9
-ALIGN_MARGIN = 0.1e-9
 READ_MARGIN = 0.25e-9
 WORD_BITS = 64
 WORD_PERIOD = 32 * PERIOD
@@ -119,7 +137,7 @@ def crossings(t, v, direction):
     return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def settle_time(t, v, start, stop, tolerance=0.01):
+def settle_time(t, v, start, stop, tolerance=TAIL_BAND):
     """Last time before start at which v lies outside tolerance of its median over start to stop.
 
     Returns (settle time, largest deviation over start to stop as a fraction).
@@ -133,20 +151,67 @@ def settle_time(t, v, start, stop, tolerance=0.01):
     return settled, float(np.max(np.abs(v[window] - final)) / abs(final))
 
 
+def tail_settle(t, currents, start, stop):
+    """Time from which every tail's current, averaged over TAIL_SPAN, stays within TAIL_BAND of its mean from start to stop.
+
+    currents maps a tail's name to its drain current. The average trails each moment, so
+    the clock and data ripple of a tail's drain averages out, and a settling time is never
+    earlier than the moment the last window outside the band ended.
+    """
+    grid = np.arange(RAMP, stop, 10e-12)
+    width = int(round(TAIL_SPAN / 10e-12))
+    worst = {}
+    for name, current in currents.items():
+        sampled = np.interp(grid, t, current)
+        if not np.all(np.isfinite(sampled)) or np.max(np.abs(sampled)) <= 0:
+            fail(f"the tail current {name} is not a finite current")
+        average = np.convolve(sampled, np.ones(width) / width, mode="full")[:grid.size]
+        average[:width] = np.inf
+        window = (grid >= start) & (grid <= stop)
+        if not np.any(window):
+            fail("the tail settling window holds no samples")
+        final = float(np.mean(sampled[window]))
+        outside = np.flatnonzero(np.abs(average - final) > TAIL_BAND * abs(final))
+        worst[name] = float(grid[outside[-1]]) if outside.size else float(grid[width])
+    name = max(worst, key=worst.get)
+    return worst[name], name
+
+
 def full_swing(t, clock, moment):
     """True if the clock swung CLOCK_SWING and crossed upward seven times over the nanosecond before moment."""
     window = (t > moment - 1e-9) & (t < moment)
     return bool(np.ptp(clock[window]) >= CLOCK_SWING and crossings(t[window], clock[window], +1).size >= 7)
 
 
-def clock_ready(t, clock, step=0.1e-9):
-    """First moment on a step grid from which the clock runs at full swing to the end of the record."""
-    moments = np.arange(1e-9, t[-1], step)
-    ready = [full_swing(t, clock, moment) for moment in moments]
-    if not ready[-1]:
-        fail("the sampler clock never ran at full swing")
-    last_short = len(ready) - 1 - ready[::-1].index(False) if False in ready else -1
-    return float(moments[last_short + 1])
+def tail_vectors(corner, paths):
+    """Drain-current vectors of real tails: a slave tail of the drawn core, and schematic tails.
+
+    Each tail chosen here has a drain that the clock or the data moves about a fixed mean, so
+    its averaged current settles to one value. A select mux's tail is left out, because its
+    drain follows the held bits.
+
+    paths maps a name to an instance path in the deck. A DFE core path (ending in a core
+    instance) is resolved in the netlist that signoff wrote, whose tail devices the
+    extraction names. Returns {name: vector}.
+    """
+    text = corner.netlist.read_text().lower()
+    core = text[text.index(".subckt dfe_core"):]
+    core = core[:core.index(".ends")]
+    vectors = {}
+    for name, (path, drain) in paths.items():
+        device = None
+        if drain is None:
+            device = path
+        else:
+            for line in core.splitlines():
+                tokens = line.split()
+                if len(tokens) > 5 and tokens[5] == "sg13_hv_nmos" and tokens[1] == drain and tokens[2] == "vbn":
+                    device = f"{path}.{tokens[0]}"
+                    break
+            if device is None:
+                fail(f"no tail on vbn drains {drain} in the netlist's dfe_core")
+        vectors[name] = f"@n.{device}.nsg13_hv_nmos[ids]"
+    return vectors
 
 
 # Stimuli
@@ -186,15 +251,18 @@ def supply_lines(corner):
     ]
 
 
-def clock_pair(name, high, low, delay, period, positive, negative):
-    """Complementary clock sources about a ramped common mode, through 50 ohm.
+def clock_pair(name, high, low, delay, period, positive, negative, start=START):
+    """Complementary clock sources about a ramped common mode, through 50 ohm, idle until start.
 
     Each side is a fundamental and a third harmonic of a sixth of its amplitude, which
     flattens the top and gives 13 V/ns at the crossing for 300 mV of swing. ngspice cuts its
     time step at every corner of a PULSE or PWL source, and trapezoid clocks set a third of
     the whole lane's time steps. The rising crossing of the positive side lies at
-    delay + EDGE/2, where the trapezoid's did.
+    delay + EDGE/2 modulo the period, where the trapezoid's did. start is a whole number of
+    periods, and each source holds the level of its phase until then.
     """
+    if abs(start / period - round(start / period)) > 1e-6:
+        raise ValueError(f"the clock start {start:.4e} s is not a whole number of periods")
     middle, half = (high + low) / 2, (high - low) / 2
     amplitude = half / (np.sqrt(3) / 2)
     frequency = 1 / period
@@ -203,19 +271,28 @@ def clock_pair(name, high, low, delay, period, positive, negative):
     for side, sign, node in (("p", 1, positive), ("n", -1, negative)):
         lines += [
             f"v{name}{side}1 src_{name}{side} mid_{name}{side} "
-            f"sin(0 {sign * amplitude:.6f} {frequency:.6e} 0 0 {phase:.4f})",
+            f"sin(0 {sign * amplitude:.6f} {frequency:.6e} {start:.6e} 0 {phase:.4f})",
             f"v{name}{side}3 mid_{name}{side} {name}cm "
-            f"sin(0 {sign * amplitude / 6:.6f} {3 * frequency:.6e} 0 0 {3 * phase:.4f})",
+            f"sin(0 {sign * amplitude / 6:.6f} {3 * frequency:.6e} {start:.6e} 0 {3 * phase:.4f})",
             f"r{name}{side} src_{name}{side} {node} 50",
         ]
     return lines
 
 
-def clock_sources(corner, period=PERIOD):
-    """Quadrature clocks at collector level through 50 ohm, running from the start, CKQ a quarter period late."""
+def clock_sources(corner, period=PERIOD, start=START):
+    """Quadrature clocks at collector level through 50 ohm, running from start, CKQ a quarter period late."""
     lines = ["* quadrature clocks"]
-    lines += clock_pair("cki", corner.vcc, corner.vcc - CLOCK_SWING, 0.0, period, "ckip", "ckin")
-    lines += clock_pair("ckq", corner.vcc, corner.vcc - CLOCK_SWING, period / 4, period, "ckqp", "ckqn")
+    lines += clock_pair("cki", corner.vcc, corner.vcc - CLOCK_SWING, 0.0, period, "ckip", "ckin", start)
+    lines += clock_pair("ckq", corner.vcc, corner.vcc - CLOCK_SWING, period / 4, period, "ckqp", "ckqn", start)
+    return lines
+
+
+def follower_clocks(corner, pairs, delay=0.0):
+    """Sampler clocks at the clock buffer's output level through 50 ohm, one source pair a load group."""
+    high = corner.vcc - 0.9
+    lines = ["* sampler clocks at follower level"]
+    for name, positive, negative in pairs:
+        lines += clock_pair(name, high, high - CLOCK_SWING, delay, PERIOD, positive, negative)
     return lines
 
 
@@ -290,25 +367,19 @@ def stream_lines(name, clock, select, output, plus, minus, code_nets, trim_nets)
     ]
 
 
-def front_end(corner, levels):
-    """Termination, bias, CTLE, interpolated clock, divider, both streams' DFE cores and the monitor."""
-    zeros = ["0"] * 6
-    tap = ["0"] * 7
-    lines = supply_lines(corner) + clock_sources(corner) + control_sources(levels)
+def cores_and_monitor():
+    """Both DFE cores and the monitor, the cores' DAC and override pins idle.
+
+    At tap and trim code zero the DACs carry no current, and the cascodes between them and
+    the preamplifiers are off, and the overrides hold their bases low. So the cores' sum
+    nodes are left open and their override bases tied low here.
+    """
+    lines = ["* both DFE cores, the DACs at code zero and the overrides off"]
+    for name, clock, select, output in (("even", "cka ckab", "yo", "ye"), ("odd", "ckbb ckb", "ye", "yo")):
+        lines.append(f"x{name} dp dn {clock} {select} {select}b {output} {output}b {name}_ap {name}_an {name}_bp "
+                     f"{name}_bn {name}_sap {name}_san {name}_sbp {name}_sbn 0 0 vbn vcc 0 dfe_core")
     lines += [
-        "* front end",
-        "xterm padp padn vtt vcc 0 rx_term",
-        "xbias iref pd vbn vcc vdd 0 bias",
-        "xctle padp padn dp dn cal_short vbn vcc vdd 0 ctle",
-        "xinterp ckip ckin ckqp ckqn pick pickb " + " ".join(f"pi_weight{i}" for i in range(16))
-        + " pi_sign0 pi_sign1 rate vbn vcc vdd 0 interp",
-        "xclkbuf pick pickb cka ckab ckb ckbb ckc ckcb vbn vcc 0 clkbuf",
-        "xdiv ckc ckcb d4i d4ib d4q d4qb d4if d4ifb d4qf d4qfb 0 vbn vcc vdd 0 div2",
-    ]
-    lines += stream_lines("even", "cka ckab", "yo", "ye", "ep", "em", tap, zeros)
-    lines += stream_lines("odd", "ckbb ckb", "ye", "yo", "op", "om", tap, zeros)
-    lines += [
-        sampler_line("smon", "cka ckab", "mon", tap, "0", zeros, 1),
+        sampler_line("smon", "cka ckab", "mon", ["0"] * 7, "0", ["0"] * 6, 1),
         "* mux outputs to the demux and the other stream's select",
         "cw_ye ye 0 20f",
         "cw_yeb yeb 0 20f",
@@ -318,18 +389,37 @@ def front_end(corner, levels):
     return lines
 
 
-def transient(stop, saved, files, max_step=MAX_STEP):
-    """Control block of a uic transient that writes the named vectors."""
-    lines = [
+def stream_tails(corner):
+    return tail_vectors(corner, {"even_slave_tail": ("xeven", "a_tail_s"), "monitor_tail": ("xsmon.xmts", None)})
+
+
+def transient(corner, stop, saved, files, start=START):
+    """Step bound and control block of a uic transient that writes the named vectors.
+
+    The deck runs at RAMP_STEP over the supply ramp, at IDLE_STEP up to LIMIT_LEAD before start,
+    where its clocks start, and at CLOCKED_STEP from there.
+    """
+    lines = bench.step_limiter(corner, start - LIMIT_LEAD, CLOCKED_STEP, RAMP_SPAN, RAMP_STEP)
+    lines += [
         ".control",
+        "pre_osdi step_limit.osdi",
         "set num_threads=1",
         "set wr_singlescale",
         f"save {' '.join(saved)}",
-        f"tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e} uic",
+        f"tran {STEP:.3e} {stop:.6e} 0 {IDLE_STEP:.3e} uic",
     ]
     for name, vectors in files.items():
         lines.append(f"wrdata {name} {' '.join(vectors)}")
     return lines + ["quit 0", ".endc", ".end"]
+
+
+def check_tails(t, data, names, first, stop, what):
+    """Tail settling time of a deck, which fails when its first measured moment comes earlier."""
+    settled, name = tail_settle(t, {n: data[n] for n in names}, first, stop)
+    if settled >= first:
+        fail(f"{what}: the tail {name} was not within 1% until {settled * 1e9:.2f} ns, "
+             f"after the first measured moment at {first * 1e9:.2f} ns")
+    return settled
 
 
 # Block characterisation at the corner
@@ -347,85 +437,110 @@ def termination_level(corner):
     fail("the termination deck printed no vtt")
 
 
-def tail_fit(times, values, ui):
-    """Fit an exponential to the last TAIL_FIT cursors of a pulse and return a function of time."""
-    positive = values > 0
-    if np.all(positive) or np.all(~positive):
-        sign = 1.0 if np.all(positive) else -1.0
-        slope, intercept = np.polyfit(times, np.log(sign * values), 1)
-        if slope < 0:
-            return lambda t: sign * np.exp(intercept + slope * t)
-    mean = float(np.mean(values))
-    fail(f"the pulse tail does not decay smoothly at the end of its record (mean {mean * 1e3:.3f} mV)")
+def pulse_stage(corner):
+    """Deck of the data path: a positive and a negative one-UI pulse through the channel into both DFE cores and the monitor.
 
-
-def front_end_stage(corner):
-    """One deck: the bias start-up, a positive and a negative one-UI pulse, and the clock instant of every code."""
-    begin = SETTLE
-    dwell = 2 * PERIOD
-    code_stop = begin + 64 * dwell + PERIOD
-    first_pulse = begin + 2 * PERIOD + UI / 2
+    The samplers' clocks run at one phase from START, so both pulse windows, a whole number
+    of periods apart, see the same clock kickback at the sampler input.
+    """
+    first_pulse = START + PULSE_DELAY + UI / 2
     second_pulse = first_pulse + PULSE_SPAN * UI
-    pulse_stop = second_pulse + (PULSE_SPAN - PULSE_LEAD) * UI
-    stop = max(code_stop, pulse_stop)
+    stop = second_pulse + (PULSE_SPAN - PULSE_LEAD) * UI
+    if abs((first_pulse - FIRST_BIT + PERIOD / 2) % PERIOD - PERIOD / 2) > 1e-15:
+        fail("the pulse deck's bit grid is not the lane deck's")
 
     # the two pulses about the idle level
     count = int(round((second_pulse - first_pulse) / UI)) + 1
     levels = [0.0] * (count + 1)
     levels[0], levels[count - 1] = DATA_SWING, -DATA_SWING
 
-    controls = stepped_code_levels(corner, begin, dwell)
-    controls.update({"rate": 0.0, "cal_short": 0.0, "pd": 0.0})
-    lines = corner.preamble("front end: bias start-up, pulse responses and clock instants")
-    lines += front_end(corner, controls)
+    tails = stream_tails(corner)
+    tails["ctle_tail"] = "@n.xctle.xt1.nsg13_hv_nmos[ids]"
+    lines = corner.preamble("data path: pulse responses at the sampler input")
+    lines += supply_lines(corner) + control_sources({"cal_short": 0.0, "pd": 0.0})
+    lines += follower_clocks(corner, [("cka", "cka", "ckab"), ("ckb", "ckb", "ckbb")])
+    lines += [
+        "* termination, bias and CTLE",
+        "xterm padp padn vtt vcc 0 rx_term",
+        "xbias iref pd vbn vcc vdd 0 bias",
+        "xctle padp padn dp dn cal_short vbn vcc vdd 0 ctle",
+    ]
+    lines += cores_and_monitor()
     lines += driver_lines(corner, levels, first_pulse, UI)
-    saved = ["v(dp)", "v(dn)", "v(cka)", "v(ckab)", "v(ckb)", "v(ckbb)", "v(vbn)", "v(padp)", "v(padn)"]
-    lines += transient(stop, saved, {"front_end.txt": ["v(dp)-v(dn)", "v(cka)-v(ckab)", "v(ckb)-v(ckbb)",
-                                                       "v(vbn)", "v(padp)-v(padn)", "v(dp)+v(dn)"]})
-    run_deck(corner, "front_end", lines, minutes=40)
-    t, data = read_table(corner.folder / "front_end.txt", ["v", "even", "odd", "vbn", "pads", "sum"])
+    names = ["v", "sum", "vbn"] + list(tails)
+    saved = ["v(dp)", "v(dn)", "v(vbn)"] + list(tails.values())
+    lines += transient(corner, stop, saved, {"pulse.txt": ["v(dp)-v(dn)", "v(dp)+v(dn)", "v(vbn)"]
+                                             + list(tails.values())})
+    run_deck(corner, "pulse", lines)
+    t, data = read_table(corner.folder / "pulse.txt", names)
 
-    figures = {"front_end_clock_ready_ns": 1e9 * clock_ready(t, data["even"])}
-    settled, ripple = settle_time(t, data["vbn"], begin, stop)
-    figures["front_end_bias_settle_ns"] = 1e9 * settled
-    figures["front_end_vbn_ripple_pct"] = 100 * ripple
-    if settled >= begin:
-        fail(f"vbn was not within 1% when the measurements began at {begin * 1e9:.2f} ns")
+    # tails settled before the first baseline sample
+    baseline_start = first_pulse - 6 * UI
+    figures = {"pulse_tail_settle_ns": 1e9 * check_tails(t, data, list(tails), baseline_start, stop, "pulse deck")}
 
     # pulse response as half the difference of the two pulses
     grid = np.arange(-PULSE_LEAD * UI, (PULSE_SPAN - PULSE_LEAD) * UI, STEP)
     plus = np.interp(first_pulse + grid, t, data["v"])
     minus = np.interp(second_pulse + grid, t, data["v"])
-    before = (t > first_pulse - 6 * UI) & (t < first_pulse - UI)
+    before = (t > baseline_start) & (t < first_pulse - UI)
     baseline = float(np.median(data["v"][before]))
     p = (plus - minus) / 2
 
     # fit the tail beyond the record and remove the first pulse's tail from the second window
-    peak_time = grid[int(np.argmax(p))]
-    record_end = grid[-1]
-    cursor_times = peak_time + UI * np.arange(1, int((record_end - peak_time) / UI) + 1)
-    cursor_values = np.interp(cursor_times, grid, p)
-    fit_times, fit_values = cursor_times[-TAIL_FIT:], cursor_values[-TAIL_FIT:]
-    last_cursor = abs(float(cursor_values[-1]))
-    tail = None
-    if last_cursor > TAIL_LIMIT:
-        tail = tail_fit(fit_times, fit_values, UI)
+    try:
+        tail = model.fit_tail(p, grid, UI, limit=TAIL_LIMIT, count=TAIL_FIT)
+    except model.TailError as error:
+        fail(f"the pulse cannot be extended beyond its record: {error}")
+    if tail is not None:
         p = p + tail(grid + PULSE_SPAN * UI) / 2
-        extension = np.arange(record_end + STEP, record_end + TAIL_EXTEND * UI, STEP)
-        grid = np.concatenate([grid, extension])
-        p = np.concatenate([p, tail(extension)])
-        beyond = cursor_times[-1] + UI * np.arange(1, TAIL_EXTEND + 1)
-        figures["pulse_tail_beyond_mv"] = 1e3 * float(np.sum(tail(beyond)))
-    else:
-        figures["pulse_tail_beyond_mv"] = 0.0
-    figures["pulse_last_cursor_mv"] = 1e3 * last_cursor
-    figures["pulse_record_ui"] = float((record_end - peak_time) / UI)
+    peak_time = grid[int(np.argmax(p))]
+    figures["pulse_last_cursor_mv"] = 1e3 * abs(float(np.interp(peak_time + UI * int((grid[-1] - peak_time) / UI),
+                                                                grid, p)))
+    figures["pulse_record_ui"] = float((grid[-1] - peak_time) / UI)
+    p, grid, beyond = model.extend_pulse(p, grid, tail, UI, TAIL_EXTEND)
+    figures["pulse_tail_beyond_mv"] = 1e3 * beyond
 
     asymmetry = (plus - baseline) + (minus - baseline)
     figures["pulse_peak_mv"] = 1e3 * float(p.max())
     figures["pulse_asymmetry_pct"] = 100 * float(np.max(np.abs(asymmetry))) / float(p.max())
-    common = data["sum"] / 2
-    figures["ctle_cm_v"] = float(np.median(common[before]))
+    figures["ctle_cm_v"] = float(np.median(data["sum"][before] / 2))
+    return figures, grid, p, first_pulse
+
+
+def clock_stage(corner):
+    """Deck of the clock path: the sampling clock of every interpolator code at the samplers' clock pins.
+
+    The bench clocks drive interp, clkbuf loads both DFE cores, the monitor and the divider,
+    and the code steps once every CODE_DWELL from CODE_DELAY after START. The data inputs
+    sit at the CTLE's output level through its 67 ohm loads.
+    """
+    begin = START + CODE_DELAY
+    stop = begin + 64 * CODE_DWELL + PERIOD
+    tails = stream_tails(corner)
+    tails["clkbuf_tail"] = "@n.xclkbuf.xt2.nsg13_hv_nmos[ids]"
+    controls = stepped_code_levels(corner, begin, CODE_DWELL)
+    controls.update({"rate": 0.0, "pd": 0.0})
+    lines = corner.preamble("clock path: sampling instants of every interpolator code")
+    lines += supply_lines(corner) + clock_sources(corner) + control_sources(controls)
+    lines += [
+        "* interpolator, clock buffer and divider",
+        "xbias iref pd vbn vcc vdd 0 bias",
+        "xinterp ckip ckin ckqp ckqn pick pickb " + " ".join(f"pi_weight{i}" for i in range(16))
+        + " pi_sign0 pi_sign1 rate vbn vcc vdd 0 interp",
+        "xclkbuf pick pickb cka ckab ckb ckbb ckc ckcb vbn vcc 0 clkbuf",
+        "xdiv ckc ckcb d4i d4ib d4q d4qb d4if d4ifb d4qf d4qfb 0 vbn vcc vdd 0 div2",
+        "* data inputs at the CTLE's output level",
+        f"vdcm dcm 0 {ramp(corner.vcc - 0.2)}",
+        "rdp dcm dp 67",
+        "rdn dcm dn 67",
+    ]
+    lines += cores_and_monitor()
+    names = ["even", "odd"] + list(tails)
+    saved = ["v(cka)", "v(ckab)", "v(ckb)", "v(ckbb)"] + list(tails.values())
+    lines += transient(corner, stop, saved, {"clock.txt": ["v(cka)-v(ckab)", "v(ckb)-v(ckbb)"] + list(tails.values())})
+    run_deck(corner, "clock", lines)
+    t, data = read_table(corner.folder / "clock.txt", names)
+    figures = {"clock_tail_settle_ns": 1e9 * check_tails(t, data, list(tails), begin, stop, "clock deck")}
 
     # clock instants of every code
     rising = crossings(t, data["even"], +1)
@@ -433,8 +548,8 @@ def front_end_stage(corner):
     even, odd = np.empty(64), np.empty(64)
     # Each code is read at its last crossing before the next code starts, 145 to 270 ps after its step.
     for code in range(64):
-        window_start = begin + code * dwell + PERIOD
-        window_stop = begin + (code + 1) * dwell + 20e-12
+        window_start = begin + code * CODE_DWELL + PERIOD
+        window_stop = begin + (code + 1) * CODE_DWELL + 20e-12
         inside_even = rising[(rising >= window_start) & (rising < window_stop)]
         inside_odd = falling[(falling >= window_start) & (falling < window_stop)]
         if not inside_even.size or not inside_odd.size:
@@ -443,7 +558,8 @@ def front_end_stage(corner):
             fail(f"the sampler clock glitches at interpolator code {code}")
         even[code] = inside_even[-1] % PERIOD
         odd[code] = inside_odd[-1] % PERIOD
-    return figures, grid, p, even, odd, first_pulse
+    figures["duty_error_ps"] = 1e12 * float(np.mean((odd - even) % PERIOD) - UI)
+    return figures, even
 
 
 def unwrap_codes(instants):
@@ -453,48 +569,56 @@ def unwrap_codes(instants):
     return instants[0] + np.concatenate([[0.0], np.cumsum(steps)])
 
 
-def sampler_stage(corner):
-    """The plus sampler of one DFE core: decision instant against its clock, and its threshold at tap codes 0 and 64.
+SAMPLER_TAP_CODE = 64
 
-    The data toggles at a vernier of offsets from the clock edge, then ramps slowly
-    through the threshold at code 0 and again at code 64, one clock per step.
+
+def sampler_stage(corner):
+    """One DFE core's samplers: the plus sampler's decision instant, and both thresholds at one tap code.
+
+    The tap code stays at SAMPLER_TAP_CODE from power-up, because a tap DAC that switches
+    64 units kicks vbn and every tail dips by about 10% for several nanoseconds. The data
+    toggles about +h at a vernier of offsets from the clock edge, then ramps slowly through
+    +h, where the plus sampler turns, and through -h, where the minus sampler turns, one clock
+    a step. The tap step is the thresholds' difference over twice the code, and their mean
+    is the samplers' offset.
     """
-    begin = SETTLE
-    vernier = list(range(-45, 21))
+    begin = SAMPLER_START + TAIL_SPAN
+    vernier = list(range(-40, 1))
+    nominal = SAMPLER_TAP_CODE * model.TAP_STEP
     high, low = corner.vcc - 0.9, corner.vcc - 0.9 - CLOCK_SWING
     delay = PERIOD / 4
 
-    # vernier of data edges, +-150 mV
+    # vernier of data edges, 150 mV either side of +h
     edge_of = {k: begin + delay + EDGE / 2 + (k + 2) * PERIOD for k in range(len(vernier))}
     toggles = [edge_of[k] + offset * 1e-12 for k, offset in enumerate(vernier)]
-    points = [(0.0, -0.15)]
-    level = -0.15
+    level = nominal - 0.15
+    points = [(0.0, 0.0), (RAMP, level)]
     for moment in toggles:
-        points += [(moment - EDGE / 2, level), (moment + EDGE / 2, -level)]
-        level = -level
+        other = 2 * nominal - level
+        points += [(moment - EDGE / 2, level), (moment + EDGE / 2, other)]
+        level = other
 
-    # two slow ramps through the threshold
-    ramp_cycles = 80
-    ramps = {0: (-0.040, 0.040), 64: (0.080, 0.200)}
+    # two slow ramps, through +h and through -h
+    ramp_cycles = 48
+    ramps = {"plus": (nominal - 0.024, nominal + 0.048), "minus": (-nominal - 0.048, -nominal + 0.024)}
     ramp_start = {}
     moment = toggles[-1] + 4 * PERIOD
-    for code, (low_v, high_v) in ramps.items():
-        ramp_start[code] = moment
+    for name, (low_v, high_v) in ramps.items():
+        ramp_start[name] = moment
         points += [(moment, level), (moment + PERIOD, low_v), (moment + 2 * PERIOD, low_v),
                    (moment + (2 + ramp_cycles) * PERIOD, high_v)]
         level = high_v
         moment += (6 + ramp_cycles) * PERIOD
     stop = moment
-    switch = ramp_start[64] - 3.5 * PERIOD
     text = " ".join(f"{t:.6e} {v / 2:.5f}" for t, v in points)
 
     cm = corner.vcc - 0.2
-    tap = code_levels("th", 0, 7, corner.vdd)
-    tap["th6"] = f"pwl(0 0 {switch:.6e} 0 {switch + 40e-12:.6e} {corner.vdd})"
-    lines = corner.preamble("sampler decision instant and threshold")
+    tap = code_levels("th", SAMPLER_TAP_CODE, 7, corner.vdd)
+    lines = corner.preamble("sampler decision instant and thresholds")
     lines += supply_lines(corner) + control_sources({**tap, "pd": 0.0})
     lines += ["* sampler clock at follower level"]
-    lines += clock_pair("ck", high, low, delay, PERIOD, "ckp", "ckn")
+    lines += clock_pair("ck", high, low, delay, PERIOD, "ckp", "ckn", start=SAMPLER_START)
+    tails = tail_vectors(corner, {"slave_tail": ("xcore", "a_tail_s")})
     lines += [
         "* data at collector level through 50 ohm, each side half the differential level",
         f"vdcm dcm 0 {ramp(cm)}",
@@ -503,7 +627,7 @@ def sampler_stage(corner):
         "rdp srcp dp 50",
         "rdn srcn dn 50",
         "xbias iref pd vbn vcc vdd 0 bias",
-        "* the plus sampler of one DFE core, its mux select held at mux output levels so that it passes q",
+        "* one DFE core, its mux select held at mux output levels so that it passes the plus sampler",
         f"vselp sel 0 {ramp(corner.vcc)}",
         f"vseln selb 0 {ramp(corner.vcc - CLOCK_SWING)}",
     ]
@@ -512,23 +636,24 @@ def sampler_stage(corner):
         "cw_y y 0 20f",
         "cw_yb yb 0 20f",
     ]
-    lines += transient(stop, ["v(dp)", "v(dn)", "v(ckp)", "v(ckn)", "v(q)", "v(qb)", "v(vbn)"],
-                       {"sampler.txt": ["v(dp)-v(dn)", "v(ckp)-v(ckn)", "v(q)-v(qb)", "v(vbn)"]},
-                       max_step=MAX_STEP)
+    saved = ["v(dp)", "v(dn)", "v(ckp)", "v(ckn)", "v(q)", "v(qb)", "v(qm)", "v(qmb)"] + list(tails.values())
+    lines += transient(corner, stop, saved, {"sampler.txt": ["v(dp)-v(dn)", "v(ckp)-v(ckn)", "v(q)-v(qb)",
+                                                             "v(qm)-v(qmb)"] + list(tails.values())},
+                       start=SAMPLER_START)
     run_deck(corner, "sampler", lines)
-    t, data = read_table(corner.folder / "sampler.txt", ["data", "clock", "q", "vbn"])
-    if settle_time(t, data["vbn"], begin, stop)[0] >= begin:
-        fail("vbn was not within 1% when the sampler measurements began")
+    t, data = read_table(corner.folder / "sampler.txt", ["data", "clock", "plus", "minus"] + list(tails))
+    settled = check_tails(t, data, list(tails), toggles[0] - PERIOD, stop, "sampler deck")
 
     # decision instant from the vernier
     clock_edges = crossings(t, data["clock"], +1)
-    data_edges = np.sort(np.concatenate([crossings(t, data["data"], +1), crossings(t, data["data"], -1)]))
+    above = data["data"] - nominal
+    data_edges = np.sort(np.concatenate([crossings(t, above, +1), crossings(t, above, -1)]))
     captured = []
     for k, moment in enumerate(toggles):
         edge = clock_edges[np.argmin(np.abs(clock_edges - edge_of[k]))]
         data_edge = data_edges[np.argmin(np.abs(data_edges - moment))]
         new_value = 1 if k % 2 == 0 else 0
-        decision = int(np.interp(edge + 0.6 * PERIOD, t, data["q"]) > 0)
+        decision = int(np.interp(edge + 0.6 * PERIOD, t, data["plus"]) > 0)
         captured.append((data_edge - edge, decision == new_value))
     early = [lead for lead, new in captured if new]
     late = [lead for lead, new in captured if not new]
@@ -542,37 +667,40 @@ def sampler_stage(corner):
     # threshold midway between the first one and the last zero on each ramp
     # Near the threshold the decision also leans on the one before, so the turn is a band, not a step.
     thresholds, bands = {}, {}
-    for code, start in ramp_start.items():
+    for name, start in ramp_start.items():
         edges = clock_edges[(clock_edges > start + 6 * PERIOD) & (clock_edges < start + (2 + ramp_cycles) * PERIOD)]
         inputs = np.interp(edges + aperture, t, data["data"])
-        decisions = np.interp(edges + 0.6 * PERIOD, t, data["q"]) > 0
+        decisions = np.interp(edges + 0.6 * PERIOD, t, data[name]) > 0
         if decisions[0] or not decisions[-1]:
-            fail(f"the sampler's decisions do not cross from 0 to 1 on the ramp at tap code {code}")
+            fail(f"the {name} sampler's decisions do not cross from 0 to 1 on its ramp")
         first_one = inputs[np.argmax(decisions)]
         last_zero = inputs[len(decisions) - 1 - np.argmax(~decisions[::-1])]
-        thresholds[code] = 0.5 * (first_one + last_zero)
-        bands[code] = abs(last_zero - first_one)
-    step = (thresholds[64] - thresholds[0]) / 64
+        thresholds[name] = 0.5 * (first_one + last_zero)
+        bands[name] = abs(last_zero - first_one)
+    step = (thresholds["plus"] - thresholds["minus"]) / (2 * SAMPLER_TAP_CODE)
     if not step > 0:
         fail(f"the tap DAC step is not positive ({step:.4g} V)")
-    return aperture, thresholds[0], step, max(bands.values())
+    offset = 0.5 * (thresholds["plus"] + thresholds["minus"])
+    return aperture, offset, step, max(bands.values()), settled
 
 
 # Model
 
 def model_stage(corner):
     corner.vtt = termination_level(corner)
-    figures, t16, p16, even, odd, first_pulse = front_end_stage(corner)
-    aperture, threshold0, tap_step, band = sampler_stage(corner)
+    figures, t16, p16, first_pulse = pulse_stage(corner)
+    clock_figures, even = clock_stage(corner)
+    figures.update(clock_figures)
+    aperture, threshold0, tap_step, band, sampler_settle = sampler_stage(corner)
+    figures["sampler_tail_settle_ns"] = 1e9 * sampler_settle
 
     # 8 Gb/s pulse from two 16 Gb/s pulses one UI apart, by linearity
     t8 = t16
     p8 = p16 + np.interp(t16 - UI, t16, p16, left=0.0)
 
     # code to instant on the pulse's time axis
-    # The pulse's time axis starts at its driver edge, which lies on the lane deck's bit grid modulo a clock period.
-    if abs((first_pulse - FIRST_BIT + PERIOD / 2) % PERIOD - PERIOD / 2) > 1e-15:
-        fail("the pulse deck's bit grid is not the lane deck's")
+    # The pulse's time axis starts at its driver edge, which lies on the lane deck's bit grid
+    # modulo a clock period, and the clock deck's clocks run at the lane deck's phase.
     instants = unwrap_codes(even) + aperture - first_pulse
     peak = t16[int(np.argmax(p16))]
     instants += PERIOD * np.ceil((peak - PERIOD - instants[0]) / PERIOD)
@@ -614,7 +742,6 @@ def model_stage(corner):
         "trained_tap_code": tap_code,
         "trained_e_mv": 1e3 * criterion,
         "trained_phase_ui": (t_sample - peak) / UI,
-        "duty_error_ps": 1e12 * float(np.mean((odd - even) % PERIOD) - UI),
         "sampler_gain": noise.gain,
         "sampler_noise_mv": 1e3 * noise.noise_rms,
         "eye_noise_mv": 1e3 * sigma_v,
@@ -625,44 +752,23 @@ def model_stage(corner):
     })
     return figures, {"p": p16, "t": t16, "code": code, "tap_code": tap_code, "h": h,
                      "t_sample": t_sample, "aperture": aperture, "table": table, "instants": instants,
-                     "peak": peak, "tap_step": tap_step, "offset": -threshold0,
-                     "settle": 1e-9 * figures["front_end_bias_settle_ns"],
-                     "clock_ready": 1e-9 * figures["front_end_clock_ready_ns"], "noise": sigma_v}
+                     "peak": peak, "tap_step": tap_step, "offset": -threshold0, "noise": sigma_v}
 
 
 # Codes from the logic
 
 def logic_stage(corner, trained):
-    """Train this corner's lane model with rx_logic on Icarus and take its codes for the lane deck.
-
-    The training is kept in the run's deck store under a hash of everything it reads, so a
-    planted fault that leaves the logic and the model alone does not train again.
-    """
+    """Train this corner's lane model with rx_logic on Icarus and take its codes for the lane deck."""
     from tacklane import logic_train
 
     monitor_step = MONITOR_TAP_RATIO * trained["tap_step"]
-    digest = hashlib.sha256((corner.folder / "model.npz").read_bytes())
-    digest.update(repr((trained["tap_step"], trained["offset"], monitor_step, trained["noise"], LOGIC_SEED)).encode())
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "tests" / "logic").glob("*.*"))
-    sources += [ROOT / "tacklane" / name for name in ("lane_model.py", "logic_train.py", "model.py", "measure.py", "prbs.py")]
-    for path in sources:
-        digest.update(path.name.encode() + path.read_bytes())
-    store = bench.deck_store(corner.folder)
-    kept = store / f"logic-{digest.hexdigest()[:24]}.json" if store else None
-    if kept and kept.is_file():
-        result = json.loads(kept.read_text())
-        log(f"logic training taken from the deck store ({kept.name}), where the same training ran")
-    else:
-        try:
-            result = logic_train.train_with_logic(corner.folder / "model.npz", corner.folder / "logic",
-                                                  trained["tap_step"], offset=trained["offset"], seed=LOGIC_SEED,
-                                                  monitor_step=monitor_step, noise=trained["noise"])
-        except logic_train.TrainingError as error:
-            fail(f"rx_logic did not train the lane: {error}")
-        log(f"rx_logic trained the lane model in {result['cpu_s']:.0f} CPU-s")
-        if kept:
-            store.mkdir(exist_ok=True)
-            kept.write_text(json.dumps(result, default=plain_number))
+    try:
+        result = logic_train.train_with_logic(corner.folder / "model.npz", corner.folder / "logic",
+                                              trained["tap_step"], offset=trained["offset"], seed=LOGIC_SEED,
+                                              monitor_step=monitor_step, noise=trained["noise"])
+    except logic_train.TrainingError as error:
+        fail(f"rx_logic did not train the lane: {error}")
+    log(f"rx_logic trained the lane model in {result['cpu_s']:.0f} CPU-s")
 
     code, tap_code, trims = int(result["lane_code"]), int(result["tap_code"]), [int(v) for v in result["trims"]]
     if any(abs(trim) > 31 for trim in trims):
@@ -674,14 +780,6 @@ def logic_stage(corner, trained):
                "logic_code_from_python": (code - trained["code"] + 16) % 32 - 16}
     figures.update({f"logic_trim_{k}": trim for k, trim in enumerate(trims)})
     return figures, chosen
-
-
-def plain_number(value):
-    if isinstance(value, np.integer):
-        return int(value)
-    if isinstance(value, np.floating):
-        return float(value)
-    raise TypeError(f"{type(value).__name__} cannot be stored")
 
 
 # Transistor lane
@@ -728,29 +826,33 @@ def lane_levels(corner, code, tap_code, trims):
     return levels
 
 
-def lane_timeline(settle, clock_ready):
-    """First bit to compare from, div_rst release and stop time of the lane.
+def lane_timeline(t_sample):
+    """div_rst release and stop time of the lane deck, and the first bit that may be compared.
 
-    settle is the time at which vbn settled and clock_ready the time at which the sampler
-    clock ran at full swing, both in the corner's front-end deck.
+    t_sample is the sampling instant after a bit's launch.
     """
-    compare_from = settle + SETTLE_MARGIN
-    release = compare_from + WORD_LEAD - 2 * WORD_PERIOD + ALIGN_MARGIN
-    release = max(release, clock_ready + CLOCK_MARGIN)
-    release = PERIOD * np.ceil((release - PERIOD / 4) / PERIOD) + PERIOD / 4
-    stop = release + RESET_TO_WORD + 3 * WORD_PERIOD + READ_MARGIN
-    return compare_from, release, stop
+    release = LANE_START - RELEASE_LEAD
+    stop = LANE_START + RESET_TO_WORD + 3 * WORD_PERIOD + READ_MARGIN
+    first_allowed = int(np.ceil((LANE_START + CLOCK_RUN - t_sample - FIRST_BIT) / UI))
+    return release, stop, first_allowed
 
 
-def lane_deck(corner, bits, code, tap_code, trims, release):
+# The CTLE's tail is left out here, because its drain follows the data, whose pattern moves
+# its 1 ns mean by up to 1% at ss_cold.
+LANE_TAILS = {"clkbuf_tail": ("xlane.xclkbuf.xt2", None),
+              "monitor_tail": ("xlane.xmonitor.xmts", None), "even_slave_tail": ("xlane.xeven", "a_tail_s"),
+              "odd_slave_tail": ("xlane.xodd", "a_tail_s")}
+
+
+def lane_deck(corner, bits, code, tap_code, trims, release, tails):
     stop = FIRST_BIT + len(bits) * UI
     lines = corner.preamble("transistor lane, PRBS7 at 16 Gb/s")
-    lines += supply_lines(corner) + clock_sources(corner)
+    lines += supply_lines(corner) + clock_sources(corner, start=LANE_START)
     lines += driver_lines(corner, bit_levels(bits), FIRST_BIT, UI)
     lines += control_sources(lane_levels(corner, code, tap_code, trims))
     edge = 25e-12
     lines += [
-        "* divider reset, held from power-up and released while ck is low",
+        "* divider reset, held from power-up and released while the clocks are still idle",
         f"v_div_rst div_rst 0 pwl(0 0 {RAMP:.3e} {corner.vdd} {release - edge:.6e} {corner.vdd} "
         f"{release + edge:.6e} 0)",
         "* free-running reference clock",
@@ -759,9 +861,10 @@ def lane_deck(corner, bits, code, tap_code, trims, release):
     ]
     lines += lane_instance()
     fast = [f"v({net})" for net in FAST_NETS]
-    lines += transient(stop, fast + [f"v({net})" for net in OUTPUTS] + ["vvcc#branch", "vvdd#branch"],
-                       {"lane_fast.txt": fast + ["vvcc#branch", "vvdd#branch"],
-                        "lane_out.txt": [f"v({net})" for net in OUTPUTS]}, max_step=MAX_STEP)
+    supplies = ["vvcc#branch", "vvdd#branch"]
+    lines += transient(corner, stop, fast + [f"v({net})" for net in OUTPUTS] + supplies + list(tails.values()),
+                       {"lane_fast.txt": fast + supplies + list(tails.values()),
+                        "lane_out.txt": [f"v({net})" for net in OUTPUTS]}, start=LANE_START)
     return lines, stop
 
 
@@ -782,14 +885,15 @@ def capture_margins(t, clock, data):
 
 
 def lane_stage(corner, trained):
-    compare_from, release, stop = lane_timeline(trained["settle"], trained["clock_ready"])
+    release, stop, first_allowed = lane_timeline(trained["t_sample"])
     bits = prbs.prbs7(int(np.ceil((stop - FIRST_BIT) / UI)), seed=SEED)
     code, tap_code, h, trims = trained["code"], trained["tap_code"], trained["h"], trained["trims"]
-    lines, stop = lane_deck(corner, bits, code, tap_code, trims, release)
-    log(f"lane deck: {len(bits)} bits, code {code}, tap code {tap_code}, trims {trims}, div_rst released at "
-        f"{release * 1e9:.2f} ns, bits compared from {compare_from * 1e9:.2f} ns, {stop * 1e9:.1f} ns")
-    run_deck(corner, "lane", lines, minutes=75)
-    t, fast = read_table(corner.folder / "lane_fast.txt", FAST_NAMES + ["icc", "idd"])
+    tails = tail_vectors(corner, LANE_TAILS)
+    lines, stop = lane_deck(corner, bits, code, tap_code, trims, release, tails)
+    log(f"lane deck: {len(bits)} bits from {FIRST_BIT * 1e9:.2f} ns, clocks from {LANE_START * 1e9:.2f} ns, code {code}, "
+        f"tap code {tap_code}, trims {trims}, div_rst released at {release * 1e9:.2f} ns, {stop * 1e9:.2f} ns")
+    run_deck(corner, "lane", lines, minutes=40)
+    t, fast = read_table(corner.folder / "lane_fast.txt", FAST_NAMES + ["icc", "idd"] + list(tails))
     t_out, out = read_table(corner.folder / "lane_out.txt", OUTPUTS)
     figures = {"bits_simulated": len(bits)}
 
@@ -797,20 +901,17 @@ def lane_stage(corner, trained):
     threshold = corner.vdd / 2
     word_edges = crossings(t_out, out["rx_clk"] - threshold, -1)
     word_edges = word_edges[word_edges > release]
-    if not full_swing(t, fast["cka"] - fast["ckab"], release):
-        fail("the sampler clock did not run at full swing for the nanosecond before div_rst was released")
     if not word_edges.size:
         fail("rx_clk never ran after the divider reset")
     words = [[int(np.interp(edge, t_out, out[f"rx_data{n}"]) > threshold) for n in range(64)]
              for edge in word_edges]
 
-    # align at every PRBS7 offset, using words whose bits were all sent after vbn settled
+    # align at every PRBS7 offset, using words whose bits were all sampled CLOCK_RUN after the clocks started
     positions = measure.word_bit_positions(**WORD_MAPPING)
-    first_allowed = int(np.ceil((compare_from - FIRST_BIT) / UI))
     earliest = FIRST_BIT + (first_allowed + MIN_LATENCY_BITS) * UI
     usable = [w for w, edge in enumerate(word_edges) if edge >= earliest]
     if len(usable) < 2:
-        fail(f"only {len(usable)} whole words of settled bits were captured")
+        fail(f"only {len(usable)} whole words of bits sampled after the clocks ran were captured")
     for w in usable[1:]:
         if abs(word_edges[w] - word_edges[w - 1] - WORD_PERIOD) > PERIOD:
             fail(f"word clock period before word {w} is {(word_edges[w] - word_edges[w - 1]) * 1e9:.3f} ns")
@@ -831,20 +932,30 @@ def lane_stage(corner, trained):
         if first >= first_allowed:
             break
 
-        # drop a word that holds bits sent before vbn settled and align again
+        # drop a word that holds bits sampled before the clocks ran and align again
         usable = usable[1:]
         candidates = range(candidates.start + WORD_BITS, candidates.stop + WORD_BITS)
         if len(usable) < 2:
-            fail("fewer than two whole words of settled bits were captured")
+            fail("fewer than two whole words of bits sampled after the clocks ran were captured")
     figures["bit_errors"] = errors
     figures["bits_compared"] = compared
     figures["second_best_errors"] = second
     figures["latency_ui"] = (word_edges[usable[0]] - FIRST_BIT) / UI - first
-    compare_start = FIRST_BIT + first * UI
+    compare_launch = FIRST_BIT + first * UI
+    compare_start = compare_launch + trained["t_sample"]
     compare_stop = compare_start + compared * UI
+    figures["compare_start_ns"] = 1e9 * compare_start
+    if not full_swing(t, fast["cka"] - fast["ckab"], compare_start):
+        fail("the sampler clock did not run at full swing for the nanosecond before the first compared bit")
+
+    # every tail within 1% before the first compared bit
+    tail_settled, tail = tail_settle(t, {name: fast[name] for name in tails}, compare_start, compare_stop)
+    figures["tail_settle_ns"] = 1e9 * tail_settled
+    if tail_settled >= compare_start:
+        fail(f"the tail {tail} was not within 1% until {tail_settled * 1e9:.2f} ns, after the first compared bit "
+             f"at {compare_start * 1e9:.2f} ns")
     settled, ripple = settle_time(t, fast["vbn"], compare_start, compare_stop)
     figures["bias_settle_ns"] = 1e9 * settled
-    figures["compare_start_ns"] = 1e9 * compare_start
     figures["vbn_ripple_pct"] = 100 * ripple
 
     # settling of the front end over the compared bits
@@ -852,7 +963,7 @@ def lane_stage(corner, trained):
     first_span = (t >= compare_start) & (t < compare_start + WORD_BITS * UI)
     last_span = (t >= compare_stop - WORD_BITS * UI) & (t < compare_stop)
     figures["ctle_cm_drift_mv"] = 1e3 * float(np.mean(common[last_span]) - np.mean(common[first_span]))
-    pads = np.interp(np.arange(compare_start, compare_start + prbs.PERIOD * UI, STEP), t, fast["padp"] - fast["padn"])
+    pads = np.interp(np.arange(compare_launch, compare_launch + prbs.PERIOD * UI, STEP), t, fast["padp"] - fast["padn"])
     figures["pads_mean_mv"] = 1e3 * float(np.mean(pads))
 
     # eye at the sampler input, at the transistors' own sampling instants
@@ -862,7 +973,7 @@ def lane_stage(corner, trained):
     odd_edges = crossings(t, fast["ckb"] - fast["ckbb"], -1) + aperture
     instants = np.sort(np.concatenate([even_edges, odd_edges]))
     index = np.rint((instants - FIRST_BIT - trained["t_sample"]) / UI).astype(int)
-    keep = (instants >= compare_start) & (index < len(bits) - 1) & (instants < stop - UI)
+    keep = (index >= first) & (index < len(bits) - 1) & (instants < stop - UI)
     instants, index = instants[keep], index[keep]
     if index.size < 127:
         fail(f"only {index.size} settled sampling instants in the lane run")
@@ -915,6 +1026,7 @@ def main():
     figures, trained = model_stage(corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+    log(f"block decks and the model took {bench.child_cpu():.0f} CPU-s")
     if args.stop_after == "model":
         return
     log("the lane deck takes its codes and trims from rx_logic, trained on Icarus against this corner's model")
@@ -923,6 +1035,7 @@ def main():
         print(f"{name} = {value:.6g}", flush=True)
     for name, value in lane_stage(corner, chosen).items():
         print(f"{name} = {value:.6g}", flush=True)
+    log(f"the lane bench took {bench.child_cpu():.0f} CPU-s in its decks and the logic")
 
 
 if __name__ == "__main__":

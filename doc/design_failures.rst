@@ -25,6 +25,8 @@ Three attempts to bring the settling down to a few nanoseconds failed, each on t
 
 A later version started the boost at pd release. Its joins to vbn stayed closed in pd, where a small latch held pgate at VCC so that the joined slices could not leak into the vbn pull-down (39 uA without it). The kick was half as strong and shorter, and the join gates fell over about 12 ns, so their channel charge drained into the slices while they still conducted, with a 63 um dummy ramping with them. The tails settled 6.3 to 12.5 ns after pd release and 6.7 to 10.8 ns after power-up, and the overshoot fell from 26 to 194 mV to 0.8 to 22 mV (bench ``bias``). It was not kept. The slices' 6 mA then ran until 16 to 18 ns after power-up at tt, inside the window where the lane bench reads the supply current, and the lane's energy read 8.88 instead of 8.2 pJ/bit. At the crossed corners its tails took 22.6 ns at ss_hot with best-case passives, whose short RC timer ends the boost early. Three more attempts missed a few nanoseconds. A kick ended by a current comparator on vbn tripped 1 to 2 ns after the timer and gave no kick at power-up, where its reference was not up. A fast boost end with a dummy balanced to 2 mV at one width only, and the rest decayed with the reference's own 15 to 20 ns. Twenty-five slices overshot by 39 mV at ss_hot, where the slices' pmos run near triode and their gate-drain capacitance pulls pgate down as the slices' drains fall, which also sets the 12.5 ns left at ss_hot. The kick's charge also depends on the corner (9 mA peak at ss_hot against 31 mA at ff_cold). A bias line of its own for the sampler DAC sources, which carry about 41% of the gate area on vbn, is the next step.
 
+The bias bench's deck first cost 63 to 87 CPU-s a corner with each of the 462 load gates on vbn as its own instance. Shortening its spans changed its figures. After the 1% settling the tails carry a remainder that decays with 17 to 20 ns, so 100 ns after an event instead of 150 ns raised the vbn ripple from 8.25 to 95 uV at ss_hot. The power-down VCC current keeps falling over the whole idle, and step bounds looser than 50 ps moved it by 1 to 2% or the overshoot by up to 2.4 mV. The spans and the step bound were kept. Gates whose settings match apart from m are now written as one instance with their m summed, 12 instances in all, which leaves every figure within 0.021 mV of overshoot and 0.002% elsewhere, at 8 to 13 CPU-s a corner (bench ``bias``).
+
 ctle
 ----
 
@@ -147,6 +149,21 @@ The first word alignment took the word latency as zero and would have compared e
 
 The first lane deck waited 11.5 ns for the bias before the first bit and ran 248 bits, 28 ns at every corner. The bits now run from 2 ns, and div_rst is released so that the compared words hold bits sent 1 ns after vbn settled in the corner's front-end deck, which ends the deck 21.5 to 25.9 ns after power-up over the corners. The first try compared the second and third words after the release, and the second word had 4 errors at tt, in its oldest bits, which passed the demux while its dividers were still starting. The word clock's first edge comes 3.0 to 4.14 ns after the release over the corners, and each word holds the bits sent from 4.0 to 4.5 ns before that delay, so the second word's oldest bits always meet that start. The bench now compares the third and fourth words. With a faster bias that was tried, the rule put the release at about 2.7 ns at tt, before the sampler clock had come up, and a fixed floor of 4 ns still fell before full swing at tt and ss_hot, where the lane's check stopped the run. At ss_hot the first word edge also came a whole shift later (4.14 ns) when the release came early, and the deck ended before the fourth word. The release now comes 1.5 ns after the front-end deck's clock reaches full swing (2.5 to 3.8 ns after power-up), the deck runs 4.2 ns past the release before the first word edge is due, and the lane checks its own clock over the nanosecond before the release.
 
+Lane bench within the CI budget
+-------------------------------
+
+A clean-clone CI run of the drawn core's landing took 245 CPU-minutes on eight cores, more than a two-core machine finishes in two hours. Half of every deck was the bias start-up, simulated at the data's step, and the model and lane benches shared their decks through a store keyed on the deck text. The store is gone and every bench runs its own decks, so the decks were made cheaper by design.
+
+ngspice has one step bound a transient. A second transient resumed from a snapshot (``snsave`` and ``snload``) continued the first to within 10 nV, but ``snload`` crashed with KLU and with the 1 Tohm shunt, which the lane needs, so a zero-current Verilog-A element (``benches/step_limit.va``, compiled by openvaf into each run folder) bounds the step with ``$bound_step`` from a given time. The bench clocks and data stay idle while the bias settles, ngspice crosses that at 20 ps steps, and the clocks start at 18 ns. The whole lane then costs about 9 CPU-s per simulated ns, against 53 with the clocks running at 3 ps.
+
+With the clocks running, a 5 ps bound sent the clock's cml2cmos thermal node to NaN 0.1 ns after the clock start, an 8 ps bound the monitor's clock pair in the clock deck with the trapezoidal rule and with Gear, and 6 ps the same pair 2.5 ns into the pulse deck, although 6 ps ran through the clock deck. The clocked parts stay at 4 ps. At 20 ps the sampler deck's step collapsed in a select override 1.9 ns after power-up, so the first 4 ns run at 10 ps.
+
+The sampler deck stepped the tap code from 0 to 64 between its two threshold ramps. The 64 DAC units that switch on kick vbn, every tail on the deck dipped by about 10% and was still 3% low 6 ns later, while the second ramp was read. The tap code now stays at 64 from power-up, and the deck reads the plus sampler's threshold at +h and the minus sampler's at -h. Their difference gives the tap step and their mean the offset. Note that the lane's logic changes tap codes during training, where the same kick moves every tail.
+
+A select mux's tail is no measure of the bias, because its drain follows the held bits, and its 1 ns average moved by more than 1% wherever the sampler deck held its output for tens of cycles. The decks judge settling on the CTLE's, the clock buffer's, the monitor's and the drawn cores' slave tails.
+
+The clock deck held both streams' DACs and select overrides as well as the cores. At tap and trim code zero the DACs carry no current, and they were 40% of the deck's MOS devices, so the clock deck now leaves the cores' sum nodes open and their override bases tied low, and costs about 20% less.
+
 DFE core layout
 ---------------
 
@@ -157,6 +174,12 @@ With each differential pair on tracks 0.5 um apart, ap and an coupled 5.3 fF, th
 The extraction carries more wire on the latch nodes than the schematic estimated: 12.3 fF on each master output against 3 fF, 7.2 fF on each preamplifier output against 3 fF and 8.1 fF on each select follower against 2 fF, and 10.2 fF on each slave output against 15 fF. On the extracted core the sampler's decision instant moved from 11.6 to 19.4 ps ahead of the clock crossing at tt and to 22.5 ps at ss_hot, past the sampler deck's vernier of ±20 ps, where the lane bench stopped. The vernier now reaches 45 ps ahead of the crossing. The DFE loop grew from 32.2 to 39.0 ps at tt and from 41.4 to 49.6 ps at ss_hot.
 
 On the extracted core the selforce bench stopped with a collapsed time step in its demux load pair at ss_hot and ff_cold, with Gear at a 10 ps maximum step. The trapezoidal rule failed there too, a 5 ps step did not finish within the bench's 10 minutes, and a second-order Gear with more iterations failed at the same instant. Gear with a relative tolerance of 1e-4 runs through, at about three times the bench's former CPU time.
+
+The selforce bench ran 160 ns with Gear at a relative tolerance of 1e-4 on the extracted core, about 3 CPU-minutes a corner. A first short timeline forced the override at 20 ns, while the bias was still settling from its power-up overshoot. In that bench vbn reaches 1.25 V at 15 ns at ss_hot and dips by up to 25 mV when the boost ends, at about 19.5 ns at tt and 23 ns at ss_hot, and the leftover read 15.3 mV at ss_hot and 5.0 mV at ss_cold. The sampler clock now starts at 28 ns and the first force comes at 30 ns. At ss_hot the figures moved by at most 0.2 mV and 0.1% for clock starts from 28 to 44 ns. The bench runs 59.5 ns, about 65 CPU-s at tt against 181 CPU-s before (``benches/selforce.py``).
+
+Read twice 2 ns apart, the leftover carried the drift of vbn after the force edge, about 0.5 mV at tt. It is now the reading with the live select on the forced side less the mean of the readings 2 ns before and after, with the select on the other side. The leftover falls after the force edge as the override transistor heats, from 2.47 mV 4 ns after the edge at tt to 1.74 mV after 32 ns. The bench reads it 3 to 7 ns after the edge, where it is largest, which gives 2.31 mV at tt against 1.86 mV from the 160 ns bench, which read it 27 to 31 ns after the edge.
+
+With the clock held, 20 ps steps through the power-up sent the demux load pair's thermal node to NaN at 10.2 ns at ff_cold with the planted one-emitter override, and 40 ps did the same at 11.3 ns at tt, where the samplers' latches resolve from their power-up balance as the bias comes up. The clock's first edge at a 20 ps step did the same at every try. The step is bounded to 10 ps up to 16 ns and again from the clock start, and allowed up to 20 ps in between.
 
 Wake search
 -----------

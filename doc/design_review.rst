@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane's plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan and who worked concrete failing cases through it. A second reading of the plan and the specification added DR10 to DR12, found by reading alone and checked here with the shortest simulation that shows each. A review of the first transistor lane, by reading its netlists, benches and notes and by rerunning its decks, added DR13 to DR20. Every finding below is fixed in the plan or the design. The last column names the test or run that covers it, and says so plainly where that run is not built yet.
+The lane's plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan and who worked concrete failing cases through it. A second reading of the plan and the specification added DR10 to DR12, found by reading alone and checked here with the shortest simulation that shows each. A review of the first transistor lane, by reading its netlists, benches and notes and by rerunning its decks, added DR13 to DR20. A review of the lane at every corner and of the drawn core, by reading and by a clean-clone CI run, added DR21 to DR24. Every finding below is fixed in the plan or the design. The last column names the test or run that covers it, and says so plainly where that run is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - With both odd samplers resolving 1 during offset trim, the even mux never shows the even -h sampler, so its trim runs to an end and raises a false exhausted flag.
      - serious
      - A select override per stream (sel_force, sel_value) lets calibration observe each data sampler alone.
-     - ``benches/selforce_tb.sp`` (bench ``selforce``) checks the override at every corner, and the logic bench's case with offsets of +10, +10, -10 and -10 mV trims every sampler within one step with no exhausted flag.
+     - ``benches/selforce.py`` (bench ``selforce``) checks the override at every corner, and the logic bench's case with offsets of +10, +10, -10 and -10 mV trims every sampler within one step with no exhausted flag.
    * - DR8
      - Binary interpolator codes glitch by up to 84 degrees at quadrant boundaries, and the 4 GHz mode was not characterised.
      - serious
@@ -75,8 +75,8 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
    * - DR13
      - The whole lane has no DC operating point. Newton from zero sends the npn13G2 thermal nodes to NaN, and without self-heating the clocked latches and dynamic nodes still defeat gmin and source stepping, so no transistor lane ran.
      - serious
-     - Every lane deck starts from zero with ``tran ... uic``, the supplies, IREF and the common modes ramped in over 1 ns, the clocks running from the start and div_rst held until a fixed number of clocks before the first bit. The circuit settles by itself (DR20).
-     - ``benches/lane.py`` runs its front-end, sampler and lane decks this way at every corner, checks that vbn has settled before any measurement, and prints ``bias_settle_ns`` and ``ctle_cm_drift_mv`` over the compared bits.
+     - Every lane deck starts from zero with ``tran ... uic``, the supplies, IREF and the common modes ramped in over 1 ns. The bench clocks and data stay idle while the bias settles. The clocks start at 18 ns in the block decks, at 22 ns in the sampler deck and at 15 ns in the lane deck, whose data start 4 ns earlier, and the lane's div_rst is released while its clocks are still idle. The circuit settles by itself (DR20).
+     - ``benches/lane.py`` runs its pulse, clock, sampler and lane decks this way at every corner, checks that every monitored tail has settled before its first measurement (DR21), and prints ``bias_settle_ns``, ``tail_settle_ns`` and ``ctle_cm_drift_mv`` over the compared bits.
    * - DR14
      - The bench driver parked at the zero level charged its 100 nF couplers to -0.4 V per side, so every later bit landed 0.4 V off centre and the pulse was compressed.
      - serious
@@ -96,7 +96,7 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - The select override's level shifter could not flip at ss_cold, had no power-up state and set its forced level with a resistor divider that left the live select a share of the tail.
      - serious
      - The shifter's VDD side wins at ss_cold, the latch powers up from the VDD side, and the forced level is one VBE below VCC.
-     - ``benches/selforce_tb.sp`` (bench ``selforce``) prints the forced output swing, the takeover time and the override state after power-up at every corner.
+     - ``benches/selforce.py`` (bench ``selforce``) prints the forced output swing, the takeover time and the override state after power-up at every corner.
    * - DR18
      - The lane bench measured the DR5 capture margins at the mux outputs, ahead of the demux's own data delay.
      - moderate
@@ -112,3 +112,13 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - serious
      - The bias has a start-up that drives vbn with milliamps until it reaches its level, the samplers' DAC sources carry less gate area, and the CTLE's tails stay on vbn while calibration steers their current at the drain side.
      - The ``bias`` bench prints the settling time of every tail from pd release and from power-up with the lane's whole tail load at every corner, and the lane bench prints ``bias_settle_ns``.
+   * - DR21
+     - At the slow corners the lane compared bits from 9.8 ns while the bias boost still ran. Every tail settled within 1% only at 14.9 ns, and a 1% band on vbn is five to ten times looser than 1% on a tail's current.
+     - moderate
+     - Every deck judges settling on the drain current of real tails (the CTLE's, the clock buffer's, the monitor's and the drawn cores' slave tails), averaged over 1 ns, within 1% of their mean over the measured part. The first measurement of each deck comes at least 1 ns after its clocks start, and the lane compares the third and fourth words, whose first bit is sampled 3.6 ns after its clocks start.
+     - The lane bench prints ``tail_settle_ns`` from its own deck and fails when ``compare_start_ns`` precedes it. The pulse, clock and sampler decks print their own settling times and fail the same way.
+   * - DR24
+     - CI cost 245 CPU-minutes on eight cores before the 8 Gb/s lanes and the flow were in, more than a two-core machine finishes in two hours, and a deck store shared results between benches.
+     - serious
+     - The deck store and the training store are gone, so every bench runs its own decks. The model's figures come from three small decks (pulse, clock, sampler), each with only the blocks that its figure needs. Every deck crosses the bias start-up with idle clocks at a 20 ps step and a step-limit element takes the clocked part to 4 ps. The lane deck starts its clocks at 15 ns and ends after the fourth word, the bias bench writes its load in 12 instances, the selforce bench runs 59.5 ns instead of 160 ns, and the model fault is a CTLE slip on the model bench.
+     - ``.ci/run`` prints its wall and CPU time. Each bench logs the CPU time of every deck, and the README's bench table gives them.

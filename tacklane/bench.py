@@ -1,9 +1,7 @@
 # Bench plumbing
 
-import fcntl
-import hashlib
 import os
-import re
+import resource
 import shutil
 import subprocess
 import time
@@ -12,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 NAME = "bench"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def log(message):
@@ -46,64 +45,39 @@ class Corner:
         os.environ["PDK"] = "ihp-sg13g2"
 
 
-def deck_store(folder):
-    """The deck store of this signoff run: beside spec/ and faults/ in the run's own folder."""
-    for parent in folder.resolve().parents:
-        if parent.parent.name == "signoff":
-            return parent / "decks"
-    return None
-
-
-def deck_key(text):
-    """Hash of a deck's text with every included path replaced by its file's content.
-
-    Comment lines of the included files are left out, so that the netlists that signoff
-    writes for two benches, which differ only in their title comment, hash alike.
-    """
-    def content(match):
-        lines = Path(match.group(1)).read_text(errors="replace").splitlines()
-        kept = "\n".join(line for line in lines if not line.lstrip().startswith("*"))
-        return hashlib.sha256(kept.encode()).hexdigest()
-    expanded = re.sub(r"(?<=^\.include )(\S+)", content, text, flags=re.MULTILINE)
-    return hashlib.sha256(expanded.encode()).hexdigest()[:24]
-
-
 def run_deck(corner, name, lines, minutes=30):
-    """Run one ngspice deck in the corner's folder and return its log.
-
-    A deck whose text and included files match one already run in this signoff run, by
-    another bench or by a planted fault that left the deck alone, is not run again: its log
-    and the files that its wrdata lines wrote are copied from the run's deck store.
-    """
-    text = "\n".join(lines) + "\n"
+    """Run one ngspice deck in the corner's folder and return its log."""
     deck = corner.folder / f"{name}.sp"
-    deck.write_text(text)
-    logfile = corner.folder / f"{name}.log"
-    outputs = re.findall(r"^wrdata\s+(\S+)", text, re.MULTILINE)
-    store = deck_store(corner.folder)
-    if store is None:
-        return simulate(corner, name, deck, logfile, minutes)
-    store.mkdir(exist_ok=True)
-    key = deck_key(text)
-    kept = store / key
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (kept / "done").is_file():
-            for output in outputs + ["deck.log"]:
-                shutil.copy(kept / output, corner.folder / (f"{name}.log" if output == "deck.log" else output))
-            log(f"{name} taken from the deck store ({key}), where an identical deck ran")
-            return logfile.read_text(errors="replace")
-        result = simulate(corner, name, deck, logfile, minutes)
-        kept.mkdir(exist_ok=True)
-        for output in outputs:
-            shutil.copy(corner.folder / output, kept / output)
-        shutil.copy(logfile, kept / "deck.log")
-        (kept / "done").write_text(str(corner.folder) + "\n")
-        return result
+    deck.write_text("\n".join(lines) + "\n")
+    return simulate(corner, name, deck, corner.folder / f"{name}.log", minutes)
+
+
+def step_limiter(corner, start, limit, early_stop=0.0, early_limit=1.0):
+    """Deck lines of a bench element that bounds the time step to limit from start on.
+
+    The element carries no current. It lets a deck cross the bias start-up, with the bench
+    clocks and data idle, at long steps and take the clocked part at the step it needs, in
+    one transient. Before early_stop it bounds the step to early_limit. The Verilog-A source
+    is compiled into the corner's folder on every run.
+    """
+    source = ROOT / "benches" / "step_limit.va"
+    target = corner.folder / "step_limit.osdi"
+    result = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        fail(f"openvaf could not compile {source.name}: {result.stdout}{result.stderr}")
+    return ["* time step bound over the start-up and the clocked part",
+            "nstep_limit 0 step_limit_model",
+            f".model step_limit_model step_limit early_stop={early_stop:.6e} early_limit={early_limit:.4e}",
+            f"+ start={start:.6e} limit={limit:.4e}"]
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def simulate(corner, name, deck, logfile, minutes):
-    started = time.monotonic()
+    started, cpu = time.monotonic(), child_cpu()
     with open(logfile, "w") as out:
         try:
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, stdout=out,
@@ -118,7 +92,7 @@ def simulate(corner, name, deck, logfile, minutes):
         lower = line.strip().lower()
         if lower.startswith("error") or "simulation interrupted" in lower or "timestep too small" in lower:
             fail(f"ngspice reported a failure in {name}: {line.strip()}")
-    log(f"{name} ran in {time.monotonic() - started:.0f} s")
+    log(f"{name} ran in {time.monotonic() - started:.0f} s, {child_cpu() - cpu:.0f} CPU-s")
     return text
 
 

@@ -38,6 +38,54 @@ def _check_pulse(p, t):
     return p, t
 
 
+class TailError(ValueError):
+    """A pulse whose tail cannot be extended beyond its record."""
+
+
+def fit_tail(p, t, ui, limit=0.1e-3, count=16):
+    """Exponential through the last cursors of a pulse, or None where the tail is below limit.
+
+    The cursors are averaged in adjacent pairs first. That removes a ripple of period
+    two UI, which a half-rate clock's kickback leaves where the two windows of a pulse
+    see the clock at different phases, and which can reverse the sign of single cursors.
+    """
+    p, t = _check_pulse(p, t)
+    peak = t[int(np.argmax(p))]
+    times = peak + ui * np.arange(1, int((t[-1] - peak) / ui) + 1)
+    if times.size < count + 1:
+        raise TailError(f"the record holds {times.size} cursors after the peak, the tail fit needs {count + 1}")
+    values = np.interp(times[-(count + 1):], t, p)
+    pairs = 0.5 * (values[1:] + values[:-1])
+    centres = times[-count:] - ui / 2
+    if abs(pairs[-1]) < limit:
+        return None
+    if not (np.all(pairs > 0) or np.all(pairs < 0)):
+        raise TailError(f"the tail changes sign over its last {count} cursors and still carries "
+                        f"{1e3 * pairs[-1]:.3f} mV per UI")
+    sign = float(np.sign(pairs[-1]))
+    slope, intercept = np.polyfit(centres, np.log(sign * pairs), 1)
+    if not slope < 0:
+        raise TailError(f"the tail does not decay over its last {count} cursors "
+                        f"({1e3 * pairs[0]:.3f} to {1e3 * pairs[-1]:.3f} mV per UI)")
+    return lambda x: sign * np.exp(intercept + slope * np.asarray(x, dtype=float))
+
+
+def extend_pulse(p, t, tail, ui, span):
+    """Append span UI of the fitted tail to the pulse, on its own grid.
+
+    Returns the extended pulse, its times, and the sum of the cursors beyond the record.
+    """
+    p, t = _check_pulse(p, t)
+    if tail is None:
+        return p, t, 0.0
+    step = float(np.median(np.diff(t)))
+    extension = np.arange(t[-1] + step, t[-1] + span * ui, step)
+    peak = t[int(np.argmax(p))]
+    last_cursor = peak + ui * int((t[-1] - peak) / ui)
+    beyond = float(np.sum(tail(last_cursor + ui * np.arange(1, span + 1))))
+    return np.concatenate([p, tail(extension)]), np.concatenate([t, extension]), beyond
+
+
 def symbols(bits):
     """Map bits 0/1 to symbols -1/+1."""
     return 2 * np.asarray(bits, dtype=int) - 1

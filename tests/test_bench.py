@@ -1,5 +1,8 @@
 import types
 
+import numpy as np
+import pytest
+
 from tacklane import bench
 
 
@@ -8,49 +11,54 @@ def corner_in(folder):
     return types.SimpleNamespace(folder=folder)
 
 
-def rc_deck(include, resistance="1k"):
+def rc_deck(extra=(), control=()):
     return [
         "* rc step",
-        f".include {include}",
-        f"r1 in out {resistance}",
+        "v1 in 0 pwl(0 0 1n 1)",
+        "r1 in out 1k",
+        "c1 out 0 1p",
+        *extra,
         ".control",
-        "tran 1n 1u",
-        "wrdata out.txt v(out)",
+        *control,
+        "tran 1p 10n 0 100p uic",
+        "let step = time[1,length(time)-1] - time[0,length(time)-2]",
+        "wrdata out.txt step",
         "quit 0",
         ".endc",
         ".end",
     ]
 
 
-def test_identical_deck_is_taken_from_the_store(tmp_path, capsys):
-    run = tmp_path / "build" / "signoff" / "lane"
-    source = tmp_path / "source.spice"
-    source.write_text("* first title\nv1 in 0 pwl(0 0 1n 1)\nc1 out 0 1p\n")
-    other = tmp_path / "other.spice"
-    other.write_text("* another title\nv1 in 0 pwl(0 0 1n 1)\nc1 out 0 1p\n")
-
-    first = corner_in(run / "spec" / "model" / "tt")
-    bench.run_deck(first, "rc", rc_deck(source))
-    second = corner_in(run / "spec" / "lane" / "tt")
-    bench.run_deck(second, "rc", rc_deck(other))
-    printed = capsys.readouterr().out
-    assert "taken from the deck store" in printed
-    assert (second.folder / "out.txt").read_text() == (first.folder / "out.txt").read_text()
+def steps(folder):
+    data = np.loadtxt(folder / "out.txt")
+    return data[1:, 0], data[1:, 1]
 
 
-def test_changed_include_runs_again(tmp_path, capsys):
-    run = tmp_path / "build" / "signoff" / "lane"
-    source = tmp_path / "source.spice"
-    source.write_text("v1 in 0 pwl(0 0 1n 1)\nc1 out 0 1p\n")
-    changed = tmp_path / "changed.spice"
-    changed.write_text("v1 in 0 pwl(0 0 1n 1)\nc1 out 0 2p\n")
-
-    bench.run_deck(corner_in(run / "spec" / "model" / "tt"), "rc", rc_deck(source))
-    bench.run_deck(corner_in(run / "faults" / "slip" / "run" / "spec" / "model" / "tt"), "rc", rc_deck(changed))
-    printed = capsys.readouterr().out
-    assert "taken from the deck store" not in printed
-    assert printed.count("rc ran in") == 2
+def test_step_limiter_bounds_the_step_from_its_start(tmp_path):
+    corner = corner_in(tmp_path / "limited")
+    lines = bench.step_limiter(corner, 5e-9, 0.5e-12)
+    bench.run_deck(corner, "rc", rc_deck(lines, ["pre_osdi step_limit.osdi"]))
+    t, step = steps(corner.folder)
+    assert step[t > 5.1e-9].max() <= 0.5e-12 * 1.001
+    assert step[t < 4.9e-9].max() > 50e-12
 
 
-def test_no_store_outside_a_signoff_run(tmp_path):
-    assert bench.deck_store(tmp_path / "somewhere" / "tt") is None
+def test_deck_without_the_limiter_keeps_long_steps(tmp_path):
+    corner = corner_in(tmp_path / "free")
+    bench.run_deck(corner, "rc", rc_deck())
+    t, step = steps(corner.folder)
+    assert step[t > 5.1e-9].max() > 50e-12
+
+
+def test_failed_deck_stops_the_bench(tmp_path):
+    corner = corner_in(tmp_path / "broken")
+    with pytest.raises(SystemExit, match="ngspice"):
+        bench.run_deck(corner, "rc", ["* broken", "r1 in", ".control", "tran 1p 1n", "quit 1", ".endc", ".end"])
+
+
+def test_runs_share_no_files(tmp_path):
+    first, second = corner_in(tmp_path / "one"), corner_in(tmp_path / "two")
+    bench.run_deck(first, "rc", rc_deck())
+    bench.run_deck(second, "rc", rc_deck())
+    assert (second.folder / "rc.log").is_file()
+    assert not (tmp_path / "decks").exists()

@@ -1,6 +1,10 @@
 # Model tests
 
+import importlib.util
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -223,12 +227,15 @@ def test_predict_eye_without_isi():
     assert width == pytest.approx(1.0, abs=5e-3)
 
 
-def test_predict_eye_agrees_with_measurement():
+def eye_case():
+    """The lane pulse sampled 0.3 UI early, with its tap, on 300 PRBS7 bits."""
     p, t = lane_pulse()
-    bits = prbs7(300)
     instant = -0.3 * UI
-    h = model.cursors(p, t, instant, UI)[1]
-    measured = np.arange(20, 280)
+    return p, t, prbs7(300), instant, model.cursors(p, t, instant, UI)[1], np.arange(20, 280)
+
+
+def test_predict_eye_agrees_with_measurement():
+    p, t, bits, instant, h, measured = eye_case()
     height, width = model.predict_eye(p, t, instant, UI, bits, h, measured=measured)
 
     # build the waveform that a transient would give and measure it
@@ -303,3 +310,86 @@ def test_q_rejects_bad_ber():
         with pytest.raises(ValueError):
             model.q_from_ber(ber)
     assert math.isfinite(model.q_from_ber(0.4))
+
+
+# Tail beyond the record
+
+def slow_pulse(ripple=0.0, tau_ui=30.0, sign=1.0, record_ui=60, ui=62.5e-12):
+    """A peak at 4 UI, then a slow exponential tail of 4 mV at the first cursor, with a period-two ripple."""
+    t = np.arange(0.0, record_ui * ui, 1e-12)
+    k = (t - 4 * ui) / ui
+    tail = sign * 4e-3 * np.exp(-np.clip(k, 0, None) / tau_ui) + ripple * np.cos(np.pi * k)
+    peak = 0.2 * np.exp(-0.5 * ((t - 4 * ui) / (0.6 * ui)) ** 2)
+    return np.where(k < 1, peak, tail + peak), t, ui
+
+
+def test_tail_fit_extends_a_slow_tail_under_a_period_two_ripple():
+    p, t, ui = slow_pulse(ripple=0.2e-3)
+    tail = model.fit_tail(p, t, ui)
+    assert tail is not None
+    extended, times, beyond = model.extend_pulse(p, t, tail, ui, 400)
+    last = 56
+    true_beyond = 4e-3 * np.sum(np.exp(-(last + np.arange(1, 401)) / 30.0))
+    assert abs(beyond - true_beyond) < 0.05 * true_beyond
+    assert times[-1] > t[-1] + 399 * ui
+    assert abs(float(np.interp(t[-1] + 100 * ui, times, extended))
+               - 4e-3 * np.exp(-(t[-1] / ui - 4 + 100) / 30.0)) < 0.05e-3
+
+
+def test_tail_fit_takes_a_ripple_that_flips_single_cursors():
+    p, t, ui = slow_pulse(ripple=0.3e-3, tau_ui=18.0)
+    cursors = np.interp(4 * ui + ui * np.arange(40, 56), t, p)
+    assert np.any(cursors < 0) and np.any(cursors > 0)
+    tail = model.fit_tail(p, t, ui)
+    expected = 4e-3 * np.exp(-(t[-1] / ui - 4) / 18.0)
+    assert abs(float(tail(t[-1])) - expected) < 0.1 * expected
+
+
+def test_tail_fit_keeps_a_negative_tail():
+    p, t, ui = slow_pulse(ripple=0.1e-3, sign=-1.0)
+    tail = model.fit_tail(p, t, ui)
+    assert tail(t[-1]) < 0
+
+
+def test_tail_below_limit_is_not_extended():
+    p, t, ui = slow_pulse(tau_ui=5.0)
+    assert model.fit_tail(p, t, ui) is None
+    extended, times, beyond = model.extend_pulse(p, t, None, ui, 400)
+    assert beyond == 0.0 and times.size == t.size
+
+
+def test_growing_tail_is_refused_with_its_reason():
+    p, t, ui = slow_pulse(tau_ui=-80.0)
+    with pytest.raises(model.TailError, match="does not decay"):
+        model.fit_tail(p, t, ui)
+
+
+def test_tail_that_changes_sign_is_refused():
+    p, t, ui = slow_pulse(tau_ui=1e9)
+    k = (t - 4 * ui) / ui
+    p = np.where(k > 50, p - 8e-3, p)
+    with pytest.raises(model.TailError, match="changes sign"):
+        model.fit_tail(p, t, ui)
+
+
+def test_short_record_is_refused():
+    p, t, ui = slow_pulse(record_ui=12)
+    with pytest.raises(model.TailError, match="cursors after the peak"):
+        model.fit_tail(p, t, ui)
+
+
+def test_eye_prediction_slip_is_caught(tmp_path):
+    """The planted model slip, applied to a copy of the model, fails the eye prediction's known answer."""
+    copy = tmp_path / "tacklane"
+    shutil.copytree(Path(model.__file__).parent, copy)
+    patch = Path(__file__).parent / "faults" / "model_eye_off_by_one.patch"
+    result = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    spec = importlib.util.spec_from_file_location("slipped_model", copy / "model.py")
+    slipped = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(slipped)
+
+    p, t, bits, instant, h, measured = eye_case()
+    height, _ = model.predict_eye(p, t, instant, UI, bits, h, measured=measured)
+    slipped_height, _ = slipped.predict_eye(p, t, instant, UI, bits, h, measured=measured)
+    assert abs(slipped_height - height) > 0.2 * abs(height)

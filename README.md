@@ -59,11 +59,12 @@ The lane and model figures come from `signoff sim signoff/lane.toml lane --corne
 | rx_logic self-checking bench | 1 failure (the wake search at ff_cold, listed in `signoff/pending`), exhausted flag raised, 0 unknown bits after reset | 0, 1, 0 | bench `logic`, `signoff sim` on the logic and model sources of the commit that put the drawn core into the lane |
 | Words from pd release until error-free after idle and ±0.05 UI of drift, at the least opening (ff_cold model) and on the channel pulse | 13, with no retraining (2 words of bias settling, 4 with rx_clk stopped) | 32 | bench `logic`, `signoff sim` on the logic and model sources of the same commit |
 | Cursors measured by rx_logic's counters on a known pulse, largest error | 0.094 mV | 2.5 mV (project row) | same run |
-| Forced select-mux swing over its own swing, takeover | 1.004 to 1.007, 0.36 to 0.77 ns | 0.95, 3 ns | bench `selforce`, CI of 70d2c33 |
+| Forced select-mux swing over its own swing, takeover | 1.008 to 1.011, 0.37 to 0.79 ns | 0.95, 3 ns | bench `selforce` on the extracted core, `signoff sim signoff/lane.toml selforce --corner C` at each corner, outside CI |
+| Live select left in the forced output, override base after power-up | 1.85 to 3.63 mV, 1.4 to 32.6 mV | 6 mV, 100 mV | same runs |
 | Channel loss at 8 GHz | 14.0 dB | 14 dB | `tests/test_channel.py` |
 | E of the Gaussian pulse, centre and 0.5 T early, over r−3 to r7 | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | `tests/test_model.py` |
 
-A planted slip in the model's eye prediction (`tests/faults/model_eye_off_by_one.patch`) moved the model's eye height at tt to −455 mV against the transistors' 384 mV, an error of 218%, when the lane bench's figures were computed again, with the patch applied, from the tt run of commit d166dfb. Every row that is not met yet is listed in `signoff/pending`, and `doc/corners.rst` gives the block benches at four crossed corners.
+The planted model slip (`tests/faults/model_eye_off_by_one.patch`, the eye prediction reading each bit's voltage one bit early) is caught by `tests/test_model.py`, which applies it to a copy of the model and checks the eye prediction's known answer. The planted circuit slip that moves a model row, the CTLE's tail arrays netlisted with 3 units instead of 30 (`tests/faults/ctle_tail_tenth.patch`), closes `model.opening_16g_ui` to 0 UI at tt against 0.755 UI without it (bench `model`, `signoff sim` on a patched copy of this tree, outside CI). Every row that is not met yet is listed in `signoff/pending`, and `doc/corners.rst` gives the block benches at four crossed corners.
 
 ![Model eye](doc/img/eye_tt.png) ![Model bathtub](doc/img/bathtub_16g_8g.png)
 
@@ -109,15 +110,34 @@ make test    # the layout, unit tests, then signoff run on every configuration i
 
 | Bench | What it runs |
 |---|---|
-| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. One front-end deck records a positive and a negative one-UI pulse at the sampler input and steps the interpolator through its 64 codes. A sampler deck finds the decision instant against the clock and the tap DAC step. The model then trains on them, and the lane bench runs the whole transistor deck with PRBS7 through the channel, aligns the words at every PRBS7 offset and compares them with the bits sent. The bits start 2 ns after power-up and run through the bias start-up. div_rst is released 1.5 ns after the sampler clock reached full swing in the corner's front-end deck. The lane compares the third and fourth words after the release, whose bits were all sent at least 1 ns after vbn settled in that deck, and the deck ends when the fourth word has been read. The bench clocks are a fundamental and a third harmonic, because the corners of trapezoid clocks set a third of the lane's time steps. A deck whose text and included netlists match one already run in the same signoff run is taken from that run's deck store (`build/signoff/lane/decks`) and not simulated again, so the `model` and `lane` benches share their front-end and sampler decks, and a planted fault that leaves a deck alone reuses it. |
-| `benches/bias.py` | The bias with every vbn gate of the lane as its load, read from the netlists, from power-up and from pd release. |
+| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. The bench clocks and data stay idle while the bias settles, which ngspice crosses at 20 ps steps, and the clocks start at 18 ns (22 ns in the sampler deck, 15 ns in the lane deck), where a zero-current step-limit element (`benches/step_limit.va`) bounds the step to 4 ps. Each deck checks that the drain currents of its real tails have settled within 1% before its first measurement. Three small decks characterise the blocks. The pulse deck records a positive and a negative one-UI pulse from the driver through the channel, rx_term and ctle into both DFE cores and the monitor, with their clocks at one phase. The clock deck steps the interpolator through its 64 codes and records the clock at the samplers' pins. The sampler deck finds the decision instant and the thresholds at +h and -h. The model trains on them, rx_logic trains the lane model on Icarus, and the lane deck runs the whole transistor lane with PRBS7 through the channel from 4 ns before the clocks start. div_rst is released while the clocks are still idle, so the dividers start with them, and the bench compares the third and fourth words with the bits sent, at every PRBS7 offset. The bench clocks are a fundamental and a third harmonic, because the corners of trapezoid clocks set a third of the lane's time steps. No bench reads what another bench or run wrote. |
+| `benches/bias.py` | The bias with every vbn gate of the lane as its load, read from the netlists, from power-up and from pd release. Gates whose settings match apart from m are joined into one instance (462 devices in 12 instances). |
 | `benches/interp_tb.sp` | 64 codes at 8 GHz and at 4 GHz, each in one transient, with a real divider on the clock across every quadrant boundary. |
 | `benches/sampler_tb.sp` | One data sampler over mismatch, with its trim search in the deck. |
-| `benches/selforce_tb.sp` | The select override against the live select, and its state after power-up. |
+| `benches/selforce.py` | The select override against the live select on the extracted core, and its state after power-up, in one 59.5 ns transient. The sampler clock holds until 28 ns, and the step is bounded to 10 ps through the power-up and from the clock start on. |
 | `benches/ctle_tb.sp` | CTLE gain, peaking, linearity and the residual under cal_short. |
 | `benches/logic.py` | Yosys synthesis of `rtl/` for sg13g2_stdcell, then the cocotb cases on Icarus against the lane model. |
 | `benches/channel.py` | Loss of the channel at 8 GHz, and its pulse response against an FFT of its S21. `--plot` redraws `doc/img/channel_loss.png`. |
 | `benches/*_tb.sp` | The other block testbenches, plain ngspice decks. `signoff sim corners/crossed.toml BENCH --corner C` runs them at any locked or crossed corner as benches `term`, `divider`, `cml2cmos` and `deser`. |
+
+### CPU time
+
+CI runs on two cores and must fit every bench of the specification in 180 CPU-minutes, so each deck is kept short. The figures below are the CPU time of each deck at tt from `signoff sim signoff/lane.toml BENCH --corner tt` on the tree of this commit outside CI, with other runs sharing the machine, as the command benches' logs print it, and for the deck benches (`ctle`, `sampler`, `interp`) the user and system time of the whole `signoff sim`. They move by 10 to 20% with the machine's load.
+
+| Bench | Deck | CPU-s at tt |
+|---|---|---|
+| `model` and `lane` | pulse responses (`pulse`) | 48 |
+| `model` and `lane` | sampling instants of 64 codes (`clock`) | 129 |
+| `model` and `lane` | decision instant and thresholds (`sampler`) | 84 |
+| `model` and `lane` | sampler noise (`sampler_noise`) | 3 |
+| `lane` | rx_logic's training on Icarus | 54 |
+| `lane` | the whole lane, 31.5 ns (`lane`) | 824 |
+| `bias` | power-up, idle and wake (`bias_tran`) | 8 |
+| `selforce` | both overrides and the power-up (`selforce_tran`) | 66 |
+| `dfe` | the unrolled loop, 72 bits (`dfe_tran`) | 73 |
+| `ctle` | `benches/ctle_tb.sp` | 30 |
+| `sampler` | `benches/sampler_tb.sp`, 20 mismatch samples | 129 |
+| `interp` | `benches/interp_tb.sp` | 149 |
 
 ## Training codes
 
