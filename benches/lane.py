@@ -31,18 +31,20 @@ MONITOR_TAP_RATIO = 1.25
 # while the bias settles, and ngspice crosses that time at IDLE_STEP. A step_limit element
 # bounds the step to CLOCKED_STEP from just before START, where the clocks start, and to
 # RAMP_STEP over the supply ramp and the first bias boost. At 50 ps an npn13G2 thermal node
-# ran to NaN during the bias start-up, and at 20 ps the sampler deck's step collapsed in a
-# select override 1.9 ns after power-up. With the clocks running, 5 ps sent the clock's
-# cml2cmos thermal node to NaN within 0.1 ns of the clock start in the whole lane at tt, 8 ps
-# the monitor's clock pair in the clock deck with either integration method, and 6 ps the same
-# pair 2.5 ns into the pulse deck. 4 ps ran at about 41 CPU-s per simulated ns of the whole
-# lane against 53 at 3 ps. Every tail is within 1% 10 to 16 ns after power-up
-# over the corners, and each deck checks its own tails against its first measured moment.
+# ran to NaN during the bias start-up, at 20 ps the sampler deck's step collapsed in a select
+# override 1.9 ns after power-up, and at 10 ps the monitor's clock pair in the pulse deck ran
+# to NaN at ff_cold 1.6 ns after power-up, while the bias boost kicks vbn. With the clocks
+# running, 5 ps sent the clock's cml2cmos thermal node to NaN within 0.1 ns of the clock
+# start in the whole lane at tt, 8 ps the monitor's clock pair in the clock deck with either
+# integration method, and 6 ps the same pair 2.5 ns into the pulse deck. 4 ps ran at about
+# 41 CPU-s per simulated ns of the whole lane against 53 at 3 ps. Every tail is within 1%
+# 10 to 16 ns after power-up over the corners, and each deck checks its own tails against its
+# first measured moment.
 RAMP = 1e-9
 IREF = 50e-6
 IDLE_STEP = 20e-12
 CLOCKED_STEP = 4e-12
-RAMP_STEP = 10e-12
+RAMP_STEP = 5e-12
 RAMP_SPAN = 4e-9
 START = 144 * PERIOD
 LIMIT_LEAD = 0.1e-9

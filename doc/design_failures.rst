@@ -156,7 +156,7 @@ A clean-clone CI run of the drawn core's landing took 245 CPU-minutes on eight c
 
 ngspice has one step bound a transient. A second transient resumed from a snapshot (``snsave`` and ``snload``) continued the first to within 10 nV, but ``snload`` crashed with KLU and with the 1 Tohm shunt, which the lane needs, so a zero-current Verilog-A element (``benches/step_limit.va``, compiled by openvaf into each run folder) bounds the step with ``$bound_step`` from a given time. The bench clocks and data stay idle while the bias settles, ngspice crosses that at 20 ps steps, and the clocks start at 18 ns. The whole lane then costs about 9 CPU-s per simulated ns, against 53 with the clocks running at 3 ps.
 
-With the clocks running, a 5 ps bound sent the clock's cml2cmos thermal node to NaN 0.1 ns after the clock start, an 8 ps bound the monitor's clock pair in the clock deck with the trapezoidal rule and with Gear, and 6 ps the same pair 2.5 ns into the pulse deck, although 6 ps ran through the clock deck. The clocked parts stay at 4 ps. At 20 ps the sampler deck's step collapsed in a select override 1.9 ns after power-up, so the first 4 ns run at 10 ps.
+With the clocks running, a 5 ps bound sent the clock's cml2cmos thermal node to NaN 0.1 ns after the clock start, an 8 ps bound the monitor's clock pair in the clock deck with the trapezoidal rule and with Gear, and 6 ps the same pair 2.5 ns into the pulse deck, although 6 ps ran through the clock deck. The clocked parts stay at 4 ps. At 20 ps the sampler deck's step collapsed in a select override 1.9 ns after power-up, and at 10 ps the monitor's clock pair in the pulse deck ran to NaN at ff_cold 1.6 ns after power-up, while the bias boost kicks vbn. The first 4 ns run at 5 ps.
 
 The sampler deck stepped the tap code from 0 to 64 between its two threshold ramps. The 64 DAC units that switch on kick vbn, every tail on the deck dipped by about 10% and was still 3% low 6 ns later, while the second ramp was read. The tap code now stays at 64 from power-up, and the deck reads the plus sampler's threshold at +h and the minus sampler's at -h. Their difference gives the tap step and their mean the offset. Note that the lane's logic changes tap codes during training, where the same kick moves every tail.
 
