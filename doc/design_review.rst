@@ -117,6 +117,16 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - moderate
      - Every deck judges settling on the drain current of real tails (the CTLE's, the clock buffer's, the monitor's and the drawn cores' slave tails), averaged over 1 ns, within 1% of their mean over the measured part. The first measurement of each deck comes at least 1 ns after its clocks start, and the lane compares the third and fourth words, whose first bit is sampled 3.6 ns after its clocks start.
      - The lane bench prints ``tail_settle_ns`` from its own deck and fails when ``compare_start_ns`` precedes it. The pulse, clock and sampler decks print their own settling times and fail the same way.
+   * - DR22
+     - The lane's eye height is taken against an ideal +-h, the tap code times one sampler's tap step, so no sampler's own offset, trim or DAC path moves it.
+     - moderate
+     - Each data sampler's threshold is to be measured at the lane's own tap code and trims, and each bit's margin taken against the threshold of the sampler that its previous bit selects.
+     - Not built yet, listed in ``signoff/pending``. The lane bench still takes the eye against +-h.
+   * - DR23
+     - The drawn core couples dn into each sampler's input-side nets more than dp (0.705 against 0.146 fF on the slave outputs), and no offset row measures a drawn data sampler.
+     - moderate
+     - The data pair is to be routed so that each side passes both halves of every sampler alike, and the mismatch bench is to run on a drawn data sampler with its own DAC.
+     - Not built yet, listed in ``signoff/pending``. The ``sampler`` bench still runs on the schematic monitor sampler.
    * - DR24
      - CI cost 245 CPU-minutes on eight cores before the 8 Gb/s lanes and the flow were in, more than a two-core machine finishes in two hours, and a deck store shared results between benches.
      - serious
