@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tacklane import bench, measure, model, prbs, sampler_noise  # noqa: E402
+from tacklane import bench, measure, model, prbs, sampler_noise, word_order  # noqa: E402
 
 bench.NAME = "lane"
 
@@ -95,8 +95,6 @@ WORD_BITS = 64
 WORD_PERIOD = 32 * PERIOD
 MIN_LATENCY_BITS = WORD_BITS
 
-# word mapping of the design
-WORD_MAPPING = {"line_order": (0, 1, 2, 3), "oldest_first": True, "odd_first": True, "interleaved": True}
 
 
 log = bench.log
@@ -784,6 +782,15 @@ def logic_stage(corner, trained):
     return figures, chosen
 
 
+# Word order of the logic
+
+def rtl_word_order(corner):
+    try:
+        return word_order.rtl_word_order(corner.folder / "word_order")
+    except word_order.OrderError as error:
+        fail(str(error))
+
+
 # Transistor lane
 
 FAST_NETS = ["padp", "padn", "xlane.dp", "xlane.dn", "xlane.cka", "xlane.ckab", "xlane.ckb", "xlane.ckbb",
@@ -907,9 +914,12 @@ def lane_stage(corner, trained):
         fail("rx_clk never ran after the divider reset")
     words = [[int(np.interp(edge, t_out, out[f"rx_data{n}"]) > threshold) for n in range(64)]
              for edge in word_edges]
+    monitors = [[int(np.interp(edge, t_out, out[f"rx_mon{j}"]) > threshold) for j in range(8)]
+                for edge in word_edges]
 
-    # align at every PRBS7 offset, using words whose bits were all sampled CLOCK_RUN after the clocks started
-    positions = measure.word_bit_positions(**WORD_MAPPING)
+    # align at every PRBS7 offset and rotation of rx_datapath's own word order, using words
+    # whose bits were all sampled CLOCK_RUN after the clocks started
+    order, monitor_order = rtl_word_order(corner)
     earliest = FIRST_BIT + (first_allowed + MIN_LATENCY_BITS) * UI
     usable = [w for w, edge in enumerate(word_edges) if edge >= earliest]
     if len(usable) < 2:
@@ -925,8 +935,7 @@ def lane_stage(corner, trained):
     while True:
         chosen = [words[w] for w in usable]
         try:
-            first, errors, second, compared = measure.align_words(extended, chosen, candidates,
-                                                                  positions=positions)
+            rotation, first, errors, second, compared = measure.align_orders(extended, chosen, candidates, order)
         except ValueError as tie:
             log(f"word {usable[0]} gives no unique alignment ({tie})")
             first = -prbs.PERIOD
@@ -939,9 +948,21 @@ def lane_stage(corner, trained):
         candidates = range(candidates.start + WORD_BITS, candidates.stop + WORD_BITS)
         if len(usable) < 2:
             fail("fewer than two whole words of bits sampled after the clocks ran were captured")
+    # bit errors in the order that rx_datapath assembles, which the rows judge
     figures["bit_errors"] = errors
     figures["bits_compared"] = compared
     figures["second_best_errors"] = second
+    figures["rotation"] = rotation
+
+    # Each rx_mon bit against the delivered data bit at rx_datapath's monitor position in the
+    # same word. With the monitor level at 0 the monitor decides the same bit as the data sampler.
+    mismatches = 0
+    for w in usable:
+        ordered = np.empty(WORD_BITS, dtype=int)
+        ordered[order[rotation]] = words[w]
+        mismatches += int(np.count_nonzero(np.asarray(monitors[w]) != ordered[monitor_order[rotation]]))
+    figures["monitor_mismatches"] = mismatches
+    figures["monitor_bits_compared"] = 8 * len(usable)
     figures["latency_ui"] = (word_edges[usable[0]] - FIRST_BIT) / UI - first
     compare_launch = FIRST_BIT + first * UI
     compare_start = compare_launch + trained["t_sample"]

@@ -121,6 +121,11 @@ Unrolled over 11 lags the cursor arithmetic took 392k um2 of sg13g2_stdcell. One
 
 rx_logic first drove its own encodings onto the lane's pins: a high sign bit negated I or Q where the interpolator selects the positive pair, and the offset trims and the monitor threshold were two's complement where the samplers take a magnitude and a sign. Logic code c landed on lane code c + 32, and a trim of -1 became 31 steps the wrong way. The logic bench had not seen it, because the lane model decoded the pins with the RTL's own conventions. The RTL now drives the IP's encodings, the lane model decodes the pins as the IP does, and unit tests tie each encoding to the connections and DAC directions in the subcircuits.
 
+Word order
+----------
+
+The lane delivered each odd-stream sample one UI ahead of its even partner on the same demux line and bit, and the monitor's decision on the even sample of line 3, because the odd demux captures on d4if, the even demux on d4qf and the monitor's retimer on d2if. rx_datapath put the even sample first in each pair and counted the monitor against even line 0, and the lane model laid out its words the same way. The lane bench compared rx_data through a table of its own that matched the circuit, and it drove the codes that rx_logic found on the lane model, so neither the bench nor the logic bench saw it. In rx_datapath's order the lane at tt had 27 of 128 bits in error at its best rotation, and 5 of 16 rx_mon bits differed from the data where rx_datapath counts them (``signoff sim signoff/lane.toml lane --corner tt`` before the fix). rx_datapath and the lane model now take the circuit's order, and the same run after the fix, with the same codes from rx_logic, gave 0 of 128 and 0 of 16 at rotation 0. The lane bench reads the order from the RTL on every run, with ``benches/datapath_order.sv``, and ``tests/test_word_order.py`` checks the lane model against it.
+
 DFE and noise benches
 ---------------------
 

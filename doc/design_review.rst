@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane's plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan and who worked concrete failing cases through it. A second reading of the plan and the specification added DR10 to DR12, found by reading alone and checked here with the shortest simulation that shows each. A review of the first transistor lane, by reading its netlists, benches and notes and by rerunning its decks, added DR13 to DR20. A review of the lane at every corner and of the drawn core, by reading and by a clean-clone CI run, added DR21 to DR24. Every finding below is fixed in the plan or the design. The last column names the test or run that covers it, and says so plainly where that run is not built yet.
+The lane's plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan and who worked concrete failing cases through it. A second reading of the plan and the specification added DR10 to DR12, found by reading alone and checked here with the shortest simulation that shows each. A review of the first transistor lane, by reading its netlists, benches and notes and by rerunning its decks, added DR13 to DR20. A review of the lane at every corner and of the drawn core, by reading and by a clean-clone CI run, added DR21 to DR24. Rows L1 on are faults found in the built lane since. Every finding below is fixed in the plan or the design. The last column names the test or run that covers it, and says so plainly where that run is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - serious
      - The deck store and the training store are gone, so every bench runs its own decks. The model's figures come from three small decks (pulse, clock, sampler), each with only the blocks that its figure needs. Every deck crosses the bias start-up with idle clocks at a 20 ps step and a step-limit element takes the clocked part to 4 ps. The lane deck starts its clocks at 15 ns and ends after the fourth word, the bias bench writes its load in 12 instances, the selforce bench runs 59.5 ns instead of 160 ns, and the model fault is a CTLE slip on the model bench.
      - ``.ci/run`` prints its wall and CPU time. Each bench logs the CPU time of every deck, and the README's bench table gives them.
+   * - L1
+     - The lane puts each odd sample before its even partner and the monitor on even line 3; rx_datapath and the lane model expected otherwise.
+     - serious
+     - Both now take the circuit's order.
+     - Lane rows ``word_order`` and ``monitor_position``, in the RTL's order.

@@ -65,17 +65,19 @@ module rx_datapath (
         end
     end
 
-    // Put each stream's lines back in time order. The dividers start in any of
-    // four states, which rotates the line order of both streams alike, and a
-    // rotation by r moves each 8-bit group of the ordered word left by 2r bits.
+    // Put each stream's lines back in time order. rx_data[8l + j] holds the even
+    // stream's sample on demux line l, bit j, and rx_data[32 + 8l + j] the odd
+    // sample taken one UI before it, so each pair puts the odd sample first. The
+    // dividers start in any of four states, which rotates the line order of both
+    // streams alike, and a rotation by r moves each 8-bit group of the ordered
+    // word left by 2r bits.
     logic [63:0] natural;
     logic [63:0] ordered [0:3];
     logic [63:0] word;
 
     for (genvar q = 0; q < 32; q++) begin : g_pair
-        for (genvar s = 0; s < 2; s++) begin : g_stream
-            assign natural[2 * q + s] = captured[s * 32 + 8 * (q % 4) + q / 4];
-        end
+        assign natural[2 * q]     = captured[32 + 8 * (q % 4) + q / 4];
+        assign natural[2 * q + 1] = captured[8 * (q % 4) + q / 4];
     end
 
     assign ordered[0] = natural;
@@ -135,11 +137,17 @@ module rx_datapath (
     logic [7:0] given_zero [0:LAGS-1];
     logic [7:0] monitor_valid;
 
-    // monitor j sits on even stream line 0, time position 8j + 2 rotation
+    // Monitor j is the even sample on demux line 3, bit j: the monitor samples on
+    // the even stream's clock and its retimer takes the sample that line 3 carries.
+    // Its time position is 8j + 7 at rotation 0 and moves with the lines.
+    logic [2:0] monitor_slot;
+
+    assign monitor_slot = 3'(2 * rotation + 7);
+
     for (genvar lag = 0; lag < LAGS; lag++) begin : g_lag
         for (genvar j = 0; j < 8; j++) begin : g_monitor
             logic reference_bit;
-            assign reference_bit      = window_bits[8 * j + 2 * rotation - lag + 10];
+            assign reference_bit      = window_bits[8 * j + 10 - lag + monitor_slot];
             assign given_one[lag][j]  = monitor_valid[j] & monitor_previous[j] & reference_bit;
             assign given_zero[lag][j] = monitor_valid[j] & monitor_previous[j] & ~reference_bit;
         end

@@ -278,12 +278,13 @@ class Lane:
 
     Decision i is taken at i UI + instant, where the instant follows the
     interpolator code and is unwrapped across the code wrap, so that a full
-    turn moves it by one clock period (2 UI). rx_data bit 32 s + 8 l + j holds
-    stream s (0 even, 1 odd), demux line l, bit j, which is the stream's decision
-    4 j + (l + rotation) mod 4 of the word. rx_mon bit j is the monitor's
-    decision at the instant of even line 0, bit j. The rotation is drawn anew
-    each time the dividers leave reset. Samplers 0 to 4 are even +h, even -h,
-    odd +h, odd -h and the monitor.
+    turn moves it by one clock period (2 UI). The word's decisions come in
+    pairs, the odd stream's first: decision 2 q + 1 - s of the word is stream s
+    (0 even, 1 odd), pair q = 4 j + (l + rotation) mod 4, and rx_data bit
+    32 s + 8 l + j holds it, as demux line l, bit j. rx_mon bit j is the
+    monitor's decision at the instant of even line 3, bit j. The rotation is
+    drawn anew each time the dividers leave reset. Samplers 0 to 4 are even +h,
+    even -h, odd +h, odd -h and the monitor.
     """
 
     def __init__(self, p, t, t_code, ui=UI, offsets=(0.0,) * 5, noise=NOISE, jitter=JITTER,
@@ -329,7 +330,7 @@ class Lane:
                 for line in range(4):
                     for j in range(8):
                         q = 4 * j + (line + rotation) % 4
-                        layout[rotation, 2 * q + stream] = 32 * stream + 8 * line + j
+                        layout[rotation, 2 * q + 1 - stream] = 32 * stream + 8 * line + j
         return layout
 
     def instant(self):
@@ -424,18 +425,19 @@ class Lane:
             v = v_period[positions] + self.jitter * slope_period[positions] * self.rng.standard_normal(bits)
         v = v + self.noise * self.rng.standard_normal(bits)
 
-        # samplers, with each pair of values indexed by the decision's parity
+        # samplers of each decision's stream, odd for the first of each pair
+        stream = 1 - parity
         trims = np.asarray(c.trims, dtype=float) * TRIM_STEP
         level = self.offsets[:4] + trims[:4]
-        taps = (np.array([c.tap_even, c.tap_odd]) * self.tap_step)[parity]
-        high = v + level[[0, 2]][parity] > taps
-        low = v + level[[1, 3]][parity] > -taps
+        taps = np.array([c.tap_even, c.tap_odd])[stream] * self.tap_step
+        high = v + level[2 * stream] > taps
+        low = v + level[2 * stream + 1] > -taps
 
         # Unrolled mux loop, each stream selected by the other's latest
         # decision. Where both samplers agree, or the select is forced, the
         # decision is known; between them it holds or toggles with the last one.
-        force = np.array([c.sel_force & 1, c.sel_force >> 1 & 1], dtype=bool)[parity]
-        value = np.array([c.sel_value & 1, c.sel_value >> 1 & 1], dtype=bool)[parity]
+        force = (c.sel_force >> stream & 1).astype(bool)
+        value = (c.sel_value >> stream & 1).astype(bool)
         known = force | (high == low)
         known_value = np.where(force, np.where(value, high, low), high)
         toggles = np.cumsum(~known & ~high & low)
@@ -446,9 +448,10 @@ class Lane:
         flips = toggles - np.where(seen, toggles[anchor], 0)
         decisions = (start ^ (flips & 1).astype(bool)).astype(int)
 
-        # monitor on even line 0
+        # monitor on even line 3
         threshold = c.monitor * self.monitor_step
-        monitor = (v[spots + 2 * self.rotation] + self.offsets[4] + trims[4] > threshold).astype(int)
+        slot = (2 * self.rotation + 7) % 8
+        monitor = (v[spots + slot] + self.offsets[4] + trims[4] > threshold).astype(int)
 
         lagged = (self.index - self.main_lag) % PERIOD
         expected = self.bits[wrap[lagged:lagged + bits]]

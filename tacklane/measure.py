@@ -7,9 +7,6 @@ import re
 import numpy as np
 
 WORD_BITS = 64
-LINES = 8
-LINE_BITS = 8
-STREAM_LINES = 4
 
 
 def _items(values):
@@ -52,43 +49,14 @@ def _finite_array(values, what):
 
 # Word mapping
 
-def word_bit_positions(line_order=(0, 1, 2, 3), oldest_first=True, odd_first=False,
-                       interleaved=True):
-    """Return, for each rx_data index n, the offset of its bit among the word's 64 sent bits.
-
-    n = 8 j + i is the i-th bit of line j. Lines 0 to 3 (o0 to o3) carry the even
-    stream and lines 4 to 7 the odd stream. With slot = line_order[j mod 4] and
-    q = i (or 7 - i when the newest bit comes first), the bit is stream bit
-    s = 4 q + slot when the lines interleave in time, as a 1:4 demux delivers them,
-    or s = 8 slot + q when each line holds a block of eight. Its offset is 2 s for
-    the even stream and 2 s + 1 for the odd one (the other way round with odd_first).
-    """
-    if sorted(line_order) != list(range(STREAM_LINES)):
-        raise ValueError(f"line_order must order 0 to 3, got {line_order!r}")
-
-    positions = np.empty(WORD_BITS, dtype=int)
-    for line in range(LINES):
-        stream = line // STREAM_LINES
-        slot = line_order[line % STREAM_LINES]
-        for i in range(LINE_BITS):
-            q = i if oldest_first else LINE_BITS - 1 - i
-            stream_bit = STREAM_LINES * q + slot if interleaved else LINE_BITS * slot + q
-            positions[LINE_BITS * line + i] = 2 * stream_bit + (stream ^ int(odd_first))
-
-    if sorted(positions) != list(range(WORD_BITS)):
-        raise AssertionError("word mapping is not a permutation")
-    return positions
-
-
-def compare_words(sent_bits, words, first_bit_index, positions=None):
+def compare_words(sent_bits, words, first_bit_index, positions):
     """Count errors of captured 64-bit words against the sent bits.
 
-    Word w, index n carries sent bit first_bit_index + 64 w + positions[n].
+    Word w, index n carries sent bit first_bit_index + 64 w + positions[n], where
+    positions is the word order of the logic that reads the words.
     Returns (bit_errors, bits_compared).
     """
     sent = check_bits(sent_bits, "sent bits")
-    if positions is None:
-        positions = word_bit_positions()
     positions = np.asarray(positions)
     if positions.shape != (WORD_BITS,) or sorted(positions) != list(range(WORD_BITS)):
         raise ValueError("positions must be a permutation of 0 to 63")
@@ -109,7 +77,7 @@ def compare_words(sent_bits, words, first_bit_index, positions=None):
     return errors, WORD_BITS * len(words)
 
 
-def align_words(sent_bits, words, candidates, positions=None):
+def align_words(sent_bits, words, candidates, positions):
     """Find the alignment of captured words against the sent bits.
 
     Every first_bit_index in candidates is tried with compare_words. Returns
@@ -131,6 +99,30 @@ def align_words(sent_bits, words, candidates, positions=None):
     if second_errors == best_errors:
         raise ValueError(f"two alignments tie at {best_errors} errors")
     return best_first, best_errors, second_errors, compared
+
+
+def align_orders(sent_bits, words, candidates, orders):
+    """align_words at each of several word orders, such as the rotations of the logic's order.
+
+    Returns (best_order, best_first, best_errors, second_errors, bits_compared), where
+    second_errors is the fewest errors at any other offset or order. An order with a tie
+    of its own is left out, and a tie for the best raises ValueError.
+    """
+    results = {}
+    for index, positions in enumerate(orders):
+        try:
+            results[index] = align_words(sent_bits, words, candidates, positions)
+        except ValueError as tie:
+            if "tie" not in str(tie):
+                raise
+    if not results:
+        raise ValueError("every order ties")
+    best = min(results, key=lambda index: results[index][1])
+    first, errors, second, compared = results[best]
+    second = min([second] + [results[index][1] for index in results if index != best])
+    if second == errors:
+        raise ValueError(f"two orders tie at {errors} errors")
+    return best, first, errors, second, compared
 
 
 # Eye

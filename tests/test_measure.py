@@ -9,43 +9,19 @@ from tacklane.prbs import prbs7
 UI = 62.5e-12
 
 
-def capture(sent, first, count, positions=None):
-    positions = measure.word_bit_positions() if positions is None else positions
+# a word order as the logic might read it: any permutation of the 64 bits
+ORDER = np.random.default_rng(3).permutation(64)
+
+
+def capture(sent, first, count, positions=ORDER):
     return [sent[first + 64 * w + positions].tolist() for w in range(count)]
-
-
-# Word mapping
-
-def test_default_mapping_entries():
-    positions = measure.word_bit_positions()
-    assert positions[0] == 0
-    assert positions[1] == 8
-    assert positions[8] == 2
-    assert positions[24] == 6
-    assert positions[32] == 1
-    assert positions[63] == 63
-
-
-def test_mapping_options():
-    assert measure.word_bit_positions(line_order=(0, 2, 1, 3))[8] == 4
-    assert measure.word_bit_positions(oldest_first=False)[0] == 56
-    assert measure.word_bit_positions(odd_first=True)[0] == 1
-    assert measure.word_bit_positions(odd_first=True)[32] == 0
-    blocks = measure.word_bit_positions(interleaved=False)
-    assert blocks[1] == 2
-    assert blocks[8] == 16
-
-
-def test_bad_line_order_raises():
-    with pytest.raises(ValueError):
-        measure.word_bit_positions(line_order=(0, 1, 1, 3))
 
 
 # Word comparison
 
 def test_perfect_copy():
     sent = prbs7(800)
-    errors, compared = measure.compare_words(sent, capture(sent, 37, 10), 37)
+    errors, compared = measure.compare_words(sent, capture(sent, 37, 10), 37, ORDER)
     print("perfect copy", errors, "errors in", compared)
     assert (errors, compared) == (0, 640)
 
@@ -54,30 +30,38 @@ def test_one_flipped_bit():
     sent = prbs7(800)
     words = capture(sent, 5, 4)
     words[2][41] ^= 1
-    assert measure.compare_words(sent, words, 5) == (1, 256)
+    assert measure.compare_words(sent, words, 5, ORDER) == (1, 256)
 
 
 def test_shift_by_one_bit_gives_half_errors():
     sent = prbs7(1000)
     words = capture(sent, 20, 12)
     for first in (19, 21):
-        errors, compared = measure.compare_words(sent, words, first)
+        errors, compared = measure.compare_words(sent, words, first, ORDER)
         print("first bit", first, "errors", errors, "of", compared)
         assert 0.35 * compared < errors < 0.65 * compared
 
 
 def test_wrong_mapping_gives_errors():
     sent = prbs7(800)
-    words = capture(sent, 0, 8, measure.word_bit_positions(line_order=(0, 2, 1, 3)))
-    errors, compared = measure.compare_words(sent, words, 0)
+    words = capture(sent, 0, 8, np.random.default_rng(4).permutation(64))
+    errors, compared = measure.compare_words(sent, words, 0, ORDER)
     assert errors > 0.2 * compared
+
+
+def test_order_that_is_not_a_permutation_raises():
+    sent = prbs7(800)
+    words = capture(sent, 0, 2)
+    repeated = ORDER.copy()
+    repeated[1] = repeated[0]
+    with pytest.raises(ValueError):
+        measure.compare_words(sent, words, 0, repeated)
 
 
 def test_alignment_finds_known_offset():
     sent = prbs7(600)
-    positions = measure.word_bit_positions(odd_first=True)
-    words = capture(sent, 83, 3, positions)
-    first, errors, second, compared = measure.align_words(sent, words, range(40, 167), positions)
+    words = capture(sent, 83, 3)
+    first, errors, second, compared = measure.align_words(sent, words, range(40, 167), ORDER)
     print(f"aligned at {first} with {errors} errors, second best {second} of {compared}")
     assert (first, errors, compared) == (83, 0, 192)
     assert second > 0.3 * compared
@@ -87,14 +71,27 @@ def test_alignment_keeps_flipped_bit_and_rejects_ties():
     sent = prbs7(600)
     words = capture(sent, 100, 2)
     words[1][7] ^= 1
-    assert measure.align_words(sent, words, range(50, 177))[:2] == (100, 1)
+    assert measure.align_words(sent, words, range(50, 177), ORDER)[:2] == (100, 1)
 
     # a stream of one value matches every offset equally
     flat = np.zeros(600, dtype=int)
     with pytest.raises(ValueError):
-        measure.align_words(flat, capture(flat, 0, 2), range(0, 127))
+        measure.align_words(flat, capture(flat, 0, 2), range(0, 127), ORDER)
     with pytest.raises(ValueError):
-        measure.align_words(sent, words, [100])
+        measure.align_words(sent, words, [100], ORDER)
+
+
+def test_alignment_over_orders_finds_the_order_and_offset():
+    sent = prbs7(600)
+    orders = [np.random.default_rng(seed).permutation(64) for seed in (5, 6, 7)] + [ORDER]
+    words = capture(sent, 90, 2)
+    best, first, errors, second, compared = measure.align_orders(sent, words, range(40, 167), orders)
+    assert (best, first, errors, compared) == (3, 90, 0, 128)
+    assert second > 0.3 * compared
+
+    # the same order twice is a tie, and the word boundary is then unknown
+    with pytest.raises(ValueError):
+        measure.align_orders(sent, words, range(40, 167), [ORDER, ORDER])
 
 
 def test_garbled_or_short_input_raises():
@@ -102,23 +99,23 @@ def test_garbled_or_short_input_raises():
     words = capture(sent, 0, 3)
 
     with pytest.raises(ValueError):
-        measure.compare_words(sent, [words[0][:63]], 0)
+        measure.compare_words(sent, [words[0][:63]], 0, ORDER)
     with pytest.raises(ValueError):
-        measure.compare_words(sent, [words[0] + [1]], 0)
+        measure.compare_words(sent, [words[0] + [1]], 0, ORDER)
     garbled = [list(words[0])]
     garbled[0][10] = 2
     with pytest.raises(ValueError):
-        measure.compare_words(sent, garbled, 0)
+        measure.compare_words(sent, garbled, 0, ORDER)
     with pytest.raises(ValueError):
-        measure.compare_words(sent, [["x"] * 64], 0)
+        measure.compare_words(sent, [["x"] * 64], 0, ORDER)
     with pytest.raises(ValueError):
-        measure.compare_words(sent, [], 0)
+        measure.compare_words(sent, [], 0, ORDER)
     with pytest.raises(ValueError):
-        measure.compare_words(sent[:150], words, 0)
+        measure.compare_words(sent[:150], words, 0, ORDER)
     with pytest.raises(ValueError):
-        measure.compare_words(sent, words, -1)
+        measure.compare_words(sent, words, -1, ORDER)
     with pytest.raises(ValueError):
-        measure.compare_words(sent, words, 1.0)
+        measure.compare_words(sent, words, 1.0, ORDER)
 
 
 # Eye height

@@ -110,7 +110,7 @@ make test    # the layout, unit tests, then signoff run on every configuration i
 
 | Bench | What it runs |
 |---|---|
-| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. The bench clocks and data stay idle while the bias settles, which ngspice crosses at 20 ps steps, and the clocks start at 18 ns (22 ns in the sampler deck, 15 ns in the lane deck), where a zero-current step-limit element (`benches/step_limit.va`) bounds the step to 4 ps. Each deck checks that the drain currents of its real tails have settled within 1% before its first measurement. Three small decks characterise the blocks. The pulse deck records a positive and a negative one-UI pulse from the driver through the channel, rx_term and ctle into both DFE cores and the monitor, with their clocks at one phase. The clock deck steps the interpolator through its 64 codes and records the clock at the samplers' pins. The sampler deck finds the decision instant and the thresholds at +h and -h. The model trains on them, rx_logic trains the lane model on Icarus, and the lane deck runs the whole transistor lane with PRBS7 through the channel from 4 ns before the clocks start. div_rst is released while the clocks are still idle, so the dividers start with them, and the bench compares the third and fourth words with the bits sent, at every PRBS7 offset. The bench clocks are a fundamental and a third harmonic, because the corners of trapezoid clocks set a third of the lane's time steps. No bench reads what another bench or run wrote. |
+| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. The bench clocks and data stay idle while the bias settles, which ngspice crosses at 20 ps steps, and the clocks start at 18 ns (22 ns in the sampler deck, 15 ns in the lane deck), where a zero-current step-limit element (`benches/step_limit.va`) bounds the step to 4 ps. Each deck checks that the drain currents of its real tails have settled within 1% before its first measurement. Three small decks characterise the blocks. The pulse deck records a positive and a negative one-UI pulse from the driver through the channel, rx_term and ctle into both DFE cores and the monitor, with their clocks at one phase. The clock deck steps the interpolator through its 64 codes and records the clock at the samplers' pins. The sampler deck finds the decision instant and the thresholds at +h and -h. The model trains on them, rx_logic trains the lane model on Icarus, and the lane deck runs the whole transistor lane with PRBS7 through the channel from 4 ns before the clocks start. div_rst is released while the clocks are still idle, so the dividers start with them, and the bench compares the third and fourth words with the bits sent, at every PRBS7 offset and line rotation, in the word order that rx_datapath assembles. `benches/datapath_order.sv` reads that order from the RTL on Icarus on every run, with the word position against which rx_datapath counts each rx_mon bit, and the bench counts the rx_mon bits that differ from the data there. The bench clocks are a fundamental and a third harmonic, because the corners of trapezoid clocks set a third of the lane's time steps. No bench reads what another bench or run wrote. |
 | `benches/bias.py` | The bias with every vbn gate of the lane as its load, read from the netlists, from power-up and from pd release. Gates whose settings match apart from m are joined into one instance (462 devices in 12 instances). |
 | `benches/interp_tb.sp` | 64 codes at 8 GHz and at 4 GHz, each in one transient, with a real divider on the clock across every quadrant boundary. |
 | `benches/sampler_tb.sp` | One data sampler over mismatch, with its trim search in the deck. |
@@ -142,6 +142,8 @@ CI runs on two cores and must fit every bench of the specification in 180 CPU-mi
 ## Training codes
 
 rx_logic (`rtl/`) trains the lane against the model in the logic bench, and it finds the codes for the transistor lane. At each corner the lane bench builds the lane model from that corner's own pulse response, sampling instants, tap DAC step and sampler offset, runs rx_logic's whole training on Icarus against it (0.5 ps rms random jitter, the 2 mV rms input noise with the sampler's own noise from its .noise deck, seed 1, `tacklane/logic_train.py`), and drives the interpolator code, the tap codes and the five offset trims that the logic ends with into the transistor deck. The model bench still runs the model's own phase search in Python (`tacklane/model.py`, `train`), and the lane bench prints how far the logic's code lies from it.
+
+The lane delivers each even-stream sample on rx_data[8l + j] (demux line l, bit j) and the odd sample taken one UI before it on rx_data[32 + 8l + j], and rx_mon bit j is the monitor's decision on the even sample of line 3, bit j. rx_datapath orders the word that way, each pair with its odd sample first, and the lane model (`tacklane/lane_model.py`) lays its words out the same way; `tests/test_word_order.py` checks the model against the order read from the RTL.
 
 The register block of rx_logic sits on a small parallel bus clocked by REFCLK.
 
