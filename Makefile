@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 
-.PHONY: setup lane crossed model channel test unit signoff pending plots layout layout-image clean
+.PHONY: setup lane crossed model divider-starts channel test unit signoff pending plots layout layout-image clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,6 +24,25 @@ crossed: setup
 
 model: setup layout
 	signoff sim $(CONFIG) model --corner tt
+
+# The lane at tt with div_rst released while its clocks run, at four instants one sampler
+# clock period apart, so that the dividers start in each of their four states; outside CI.
+# Each run's configuration is written into build/ from $(CONFIG) with the release added.
+DIVIDER_RELEASES := 0.5 0.625 0.75 0.875
+divider-starts: setup layout
+	@mkdir -p build/divider-starts
+	@for release in $(DIVIDER_RELEASES); do \
+	  sed 's|command = "python3 benches/lane.py"|command = "python3 benches/lane.py --release-after '$$release'"|' \
+	    $(CONFIG) > build/divider-starts/lane-$$release.toml; \
+	  grep -q -- "--release-after $$release" build/divider-starts/lane-$$release.toml || exit 1; \
+	  signoff sim build/divider-starts/lane-$$release.toml lane --corner tt --out build/divider-starts/$$release \
+	    > build/divider-starts/$$release.log 2>&1 & \
+	done; wait; status=0; for release in $(DIVIDER_RELEASES); do \
+	  echo "div_rst released $$release ns after the clocks start:"; \
+	  grep -E '^(bit_errors|rotation|monitor_mismatches|divider_phase_ps) =' build/divider-starts/$$release/spec/lane/tt/command.log \
+	    || status=1; \
+	  tail -n 1 build/divider-starts/$$release.log; \
+	done; exit $$status
 
 channel: setup
 	$(PYTHON) benches/channel.py

@@ -795,9 +795,10 @@ def rtl_word_order(corner):
 
 FAST_NETS = ["padp", "padn", "xlane.dp", "xlane.dn", "xlane.cka", "xlane.ckab", "xlane.ckb", "xlane.ckbb",
              "xlane.vbn", "xlane.d4qf", "xlane.d4qfb", "xlane.d4if", "xlane.d4ifb",
-             "xlane.xdemux_even.d2p", "xlane.xdemux_even.d2n", "xlane.xdemux_odd.d2p", "xlane.xdemux_odd.d2n"]
+             "xlane.xdemux_even.d2p", "xlane.xdemux_even.d2n", "xlane.xdemux_odd.d2p", "xlane.xdemux_odd.d2n",
+             "xlane.d2qf", "xlane.d2qfb"]
 FAST_NAMES = ["padp", "padn", "dp", "dn", "cka", "ckab", "ckb", "ckbb", "vbn", "d4qf", "d4qfb", "d4if", "d4ifb",
-              "even_d2p", "even_d2n", "odd_d2p", "odd_d2n"]
+              "even_d2p", "even_d2n", "odd_d2p", "odd_d2n", "d2qf", "d2qfb"]
 OUTPUTS = [f"rx_data{i}" for i in range(64)] + [f"rx_mon{i}" for i in range(8)] + ["rx_clk"]
 
 
@@ -835,14 +836,20 @@ def lane_levels(corner, code, tap_code, trims):
     return levels
 
 
-def lane_timeline(t_sample):
+def lane_timeline(t_sample, release_after=None):
     """div_rst release and stop time of the lane deck, and the first bit that may be compared.
 
-    t_sample is the sampling instant after a bit's launch.
+    t_sample is the sampling instant after a bit's launch. With release_after (s) the
+    release comes that long after the clocks start, with them running, and the deck
+    runs that much longer.
     """
-    release = LANE_START - RELEASE_LEAD
-    stop = LANE_START + RESET_TO_WORD + 3 * WORD_PERIOD + READ_MARGIN
-    first_allowed = int(np.ceil((LANE_START + CLOCK_RUN - t_sample - FIRST_BIT) / UI))
+    if release_after is None:
+        release = LANE_START - RELEASE_LEAD
+        dividers = LANE_START
+    else:
+        release = dividers = LANE_START + release_after
+    stop = dividers + RESET_TO_WORD + 3 * WORD_PERIOD + READ_MARGIN
+    first_allowed = int(np.ceil((dividers + CLOCK_RUN - t_sample - FIRST_BIT) / UI))
     return release, stop, first_allowed
 
 
@@ -861,7 +868,8 @@ def lane_deck(corner, bits, code, tap_code, trims, release, tails):
     lines += control_sources(lane_levels(corner, code, tap_code, trims))
     edge = 25e-12
     lines += [
-        "* divider reset, held from power-up and released while the clocks are still idle",
+        "* divider reset, held from power-up and released "
+        + ("while the clocks are still idle" if release < LANE_START else "with the clocks running"),
         f"v_div_rst div_rst 0 pwl(0 0 {RAMP:.3e} {corner.vdd} {release - edge:.6e} {corner.vdd} "
         f"{release + edge:.6e} 0)",
         "* free-running reference clock",
@@ -893,8 +901,8 @@ def capture_margins(t, clock, data):
     return min(early), min(late)
 
 
-def lane_stage(corner, trained):
-    release, stop, first_allowed = lane_timeline(trained["t_sample"])
+def lane_stage(corner, trained, release_after=None):
+    release, stop, first_allowed = lane_timeline(trained["t_sample"], release_after)
     bits = prbs.prbs7(int(np.ceil((stop - FIRST_BIT) / UI)), seed=SEED)
     code, tap_code, h, trims = trained["code"], trained["tap_code"], trained["h"], trained["trims"]
     tails = tail_vectors(corner, LANE_TAILS)
@@ -953,6 +961,13 @@ def lane_stage(corner, trained):
     figures["bits_compared"] = compared
     figures["second_best_errors"] = second
     figures["rotation"] = rotation
+
+    # where the 2 GHz clock's rising edges sit in its period, counted from the clock start
+    d2_edges = crossings(t, fast["d2qf"] - fast["d2qfb"], +1)
+    d2_edges = d2_edges[d2_edges > release + 1e-9]
+    if not d2_edges.size:
+        fail("the 2 GHz clock never ran")
+    figures["divider_phase_ps"] = 1e12 * float(np.median((d2_edges - LANE_START) % (4 * PERIOD)))
 
     # Each rx_mon bit against the delivered data bit at rx_datapath's monitor position in the
     # same word. With the monitor level at 0 the monitor decides the same bit as the data sampler.
@@ -1043,6 +1058,8 @@ def lane_stage(corner, trained):
 def main():
     parser = argparse.ArgumentParser(description="characterise the blocks, train the model, run the lane")
     parser.add_argument("--stop-after", choices=["model"], help="stop before the transistor lane")
+    parser.add_argument("--release-after", type=float, metavar="NS",
+                        help="release div_rst NS after the clocks start, with them running")
     args = parser.parse_args()
     corner = Corner()
     log(f"corner {corner.name}: vcc {corner.vcc} V, vdd {corner.vdd} V")
@@ -1056,7 +1073,8 @@ def main():
     figures, chosen = logic_stage(corner, trained)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
-    for name, value in lane_stage(corner, chosen).items():
+    release_after = None if args.release_after is None else 1e-9 * args.release_after
+    for name, value in lane_stage(corner, chosen, release_after).items():
         print(f"{name} = {value:.6g}", flush=True)
     log(f"the lane bench took {bench.child_cpu():.0f} CPU-s in its decks and the logic")
 

@@ -18,7 +18,7 @@ sys.path[:0] = [str(ROOT / "tests" / "logic"), str(ROOT)]
 OUTPUT_BITS = 32 + 78 + 128 + 1
 # wake figures of every wake case, the first two bound by rows
 WAKE_FIGURES = ["wake_words", "wake_retrains", "wake_words_plus", "wake_words_minus",
-                "wake_unsettled_words", "wake_stopped_words", "wake_wrong_words"]
+                "wake_unsettled_words", "wake_stopped_words", "wake_wrong_words", "wake_rx_word_words"]
 
 
 def liberty():

@@ -66,7 +66,7 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - A wake search that steps 256 threshold values at each of five codes holds the data phase away from the trained code for about 10,000 words, far past the 32-word limit.
      - serious
      - The wake search moves one code at a time and turns back as soon as E falls, and the wake test counts words to the last error after the search ends, at the least opening and both drift signs.
-     - The logic bench runs the wake search to its end after +0.05 UI, then -0.05 UI, then -0.05 UI more of drift, on the project's channel pulse and on the lane model of ff_cold, the corner of least opening (``tests/cases/wake_ff_cold.json``, written by ``benches/export_wake_case.py`` from the lane bench of the CI run of 5781ed9). Words are counted from pd release, with rx_clk stopped and the bias settling counted as lost (13 words, no retraining). At ff_cold after +0.05 UI the search ends 3 codes from the model's best code, where the bench's check allows one, and that check stays a listed miss (pending).
+     - The logic bench runs the wake search to its end at each of the four divider states after +0.05 UI and after -0.05 UI of drift, eight wakes a case, on the project's channel pulse and on the lane model of ff_cold, the corner of least opening (``tests/cases/wake_ff_cold.json``, written by ``benches/export_wake_case.py`` from the lane bench of the CI run of 5781ed9). Words are counted from pd release, with rx_clk stopped and the bias settling counted as lost, until the lane model's decisions are right and until every word on rx_word is right (13 and 15 words, no retraining). In 4 of the 16 wakes the search ends 2 codes from the model's best code, where the bench's check allows one, and that check stays a listed miss (pending).
    * - DR12
      - The wake row would pass whatever time the bias takes to settle, because the model starts the CML as soon as pd falls and words are counted on rx_clk.
      - serious
@@ -137,3 +137,8 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - serious
      - Both now take the circuit's order.
      - Lane rows ``word_order`` and ``monitor_position``, in the RTL's order.
+   * - L2
+     - The wake count read the lane model's decisions, not rx_word, and the model rotated the lines at each divider start, which the lane cannot: rx_word took 36 words.
+     - serious
+     - The model moves the data instead.
+     - Logic row ``wake_rx_word``, every divider state.

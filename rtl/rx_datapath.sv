@@ -68,9 +68,11 @@ module rx_datapath (
     // Put each stream's lines back in time order. rx_data[8l + j] holds the even
     // stream's sample on demux line l, bit j, and rx_data[32 + 8l + j] the odd
     // sample taken one UI before it, so each pair puts the odd sample first. The
-    // dividers start in any of four states, which rotates the line order of both
-    // streams alike, and a rotation by r moves each 8-bit group of the ordered
-    // word left by 2r bits.
+    // dividers start in any of four states; state k shifts every divided clock
+    // alike by k periods of the sampler clock, which moves the word boundary in
+    // the data and keeps this order, so the lane delivers rotation 0 at every
+    // start. The lock still compares four rotations of the lines, where a
+    // rotation by r moves each 8-bit group of the ordered word left by 2r bits.
     logic [63:0] natural;
     logic [63:0] ordered [0:3];
     logic [63:0] word;

@@ -282,9 +282,10 @@ class Lane:
     pairs, the odd stream's first: decision 2 q + 1 - s of the word is stream s
     (0 even, 1 odd), pair q = 4 j + (l + rotation) mod 4, and rx_data bit
     32 s + 8 l + j holds it, as demux line l, bit j. rx_mon bit j is the
-    monitor's decision at the instant of even line 3, bit j. The rotation is
-    drawn anew each time the dividers leave reset. Samplers 0 to 4 are even +h,
-    even -h, odd +h, odd -h and the monitor.
+    monitor's decision at the instant of even line 3, bit j. The lane delivers
+    rotation 0 whatever state its dividers start in; other rotations serve the
+    tests of rx_datapath's lock. Samplers 0 to 4 are even +h, even -h, odd +h,
+    odd -h and the monitor.
     """
 
     def __init__(self, p, t, t_code, ui=UI, offsets=(0.0,) * 5, noise=NOISE, jitter=JITTER,
@@ -306,6 +307,9 @@ class Lane:
         self.slope_pulse = np.gradient(self.p, self.t)
 
         self.divider_dead = False
+        # divider states (0 to 3) for the coming starts, each drawn at random when none is given
+        self.divider_states = []
+        self.divider_state = None
         self.drift = 0.0
         self.running = False
         self.powered_at = None
@@ -368,10 +372,14 @@ class Lane:
 
         runs = not (self.controls.pd or self.controls.div_rst or self.divider_dead)
         if runs and not self.running:
-            # the dividers start in any state, and the data have moved on
+            # The dividers start in any of four states, and the data have moved on. State k
+            # shifts every divided clock (the demuxes', the monitor retimer's and the
+            # deserialiser's) alike by k periods of the sampler clock, 2k UI, which moves the
+            # word boundary in the data and keeps the line order.
             self._drop_batch()
-            self.rotation = int(self.rng.integers(4))
-            self.index = int(self.rng.integers(PERIOD))
+            drawn = int(self.rng.integers(4))
+            self.divider_state = self.divider_states.pop(0) if self.divider_states else drawn
+            self.index = (int(self.rng.integers(PERIOD)) + 2 * self.divider_state) % PERIOD
         self.running = runs
         return runs
 

@@ -28,3 +28,22 @@ def prbs7(count, seed=0x7F):
 def period_bits(seed=0x7F):
     """Return one whole period (127 bits) from the seed."""
     return prbs7(PERIOD, seed)
+
+
+def is_prbs7_run(word, width, previous=None):
+    """True if the width bits of word, oldest in bit 0, are a run of this sequence.
+
+    Every bit from the eighth on must be b[k] = b[k-6] ^ b[k-7]. With the word
+    before it, of the same width, the first seven bits must continue that word
+    too. The all-zero word satisfies the recursion but is no run of PRBS7.
+    """
+    if width < 8 or not 0 <= word < 1 << width:
+        raise ValueError(f"expected a word of {width} bits, got {word!r}")
+    if word == 0:
+        return False
+    mask = (1 << width) - 1
+    syndrome = (word ^ (word << 6) ^ (word << 7)) & mask & ~0x7F
+    if previous is not None:
+        joined = (word << 7) | (previous >> (width - 7))
+        syndrome |= (joined ^ (joined << 6) ^ (joined << 7)) & 0x3F80
+    return syndrome == 0

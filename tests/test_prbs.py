@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from tacklane.prbs import PERIOD, period_bits, prbs7
+from tacklane.prbs import PERIOD, is_prbs7_run, period_bits, prbs7
 
 
 def test_first_bits_from_all_ones():
@@ -41,3 +41,26 @@ def test_period_balance_and_states():
 def test_bad_seed_raises(seed):
     with pytest.raises(ValueError):
         prbs7(10, seed)
+
+
+def as_word(bits):
+    return sum(int(bit) << k for k, bit in enumerate(bits))
+
+
+def test_prbs7_runs_are_recognised_with_their_continuation():
+    bits = prbs7(600, seed=0x35)
+    first, second = as_word(bits[100:228]), as_word(bits[228:356])
+    assert is_prbs7_run(first, 128)
+    assert is_prbs7_run(second, 128, previous=first)
+
+    # one flipped bit, a word that skips a bit, or two words in the wrong order
+    assert not is_prbs7_run(first ^ 1 << 50, 128)
+    assert not is_prbs7_run(as_word(bits[229:357]), 128, previous=first)
+    assert not is_prbs7_run(first, 128, previous=second)
+    assert not is_prbs7_run(0, 128)
+
+    # each pair of the word in the other order
+    swapped = bits[100:228].reshape(64, 2)[:, ::-1].ravel()
+    assert not is_prbs7_run(as_word(swapped), 128)
+    with pytest.raises(ValueError):
+        is_prbs7_run(1 << 128, 128)

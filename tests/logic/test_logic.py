@@ -12,7 +12,7 @@ from cocotb.handle import Immediate
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from tacklane import lane_model, model
+from tacklane import lane_model, model, prbs
 
 REFCLK_NS = 8
 RX_CLK_NS = 4
@@ -76,6 +76,8 @@ class Bench:
         Clock(dut.rx_clk_free, RX_CLK_NS, unit="ns", impl="gpi").start()
         if run_lane:
             cocotb.start_soon(self.drive_lane())
+        self.rx_words = []
+        cocotb.start_soon(self.watch_rx_word())
         await self.reset()
 
     async def reset(self):
@@ -112,6 +114,21 @@ class Bench:
                 self.words += 1
             else:
                 self.stopped.append(now)
+
+    async def watch_rx_word(self):
+        # each 128-bit word on rx_word, judged right or wrong as it comes
+        dut = self.dut
+        previous = None
+        while True:
+            await RisingEdge(dut.rx_word_clk)
+            await ReadOnly()
+            now = get_sim_time("ns")
+            value = dut.rx_word.value
+            word = int(value) if value.is_resolvable else None
+            follows = previous is not None and now - previous[0] <= 1.5 * WORD_NS
+            right = word is not None and prbs.is_prbs7_run(word, 128, previous[1] if follows else None)
+            self.rx_words.append((now * 1e-9, right))
+            previous = (now, word) if right else None
 
     async def follow_controls(self):
         controls = self.dut.controls
@@ -436,8 +453,11 @@ async def cursors_known_answer(dut):
 
 # Idle and wake
 
-async def idle_and_wake(bench, step, label):
-    """Sleep, move the sampling phase by step (s) and wake; returns (words, retrains, lost words)."""
+async def idle_and_wake(bench, step, label, divider_state=None):
+    """Sleep, move the sampling phase by step (s) and wake; returns (words, retrains, lost words).
+
+    With divider_state, the dividers start in that state at every start of this wake.
+    """
     lane = bench.lane
     before = await bench.status()
     result = await bench.result()
@@ -471,6 +491,9 @@ async def idle_and_wake(bench, step, label):
 
     lane.log.clear()
     bench.stopped.clear()
+    bench.rx_words.clear()
+    if divider_state is not None:
+        lane.divider_states = [divider_state] * 8
     measured = []
     watcher = cocotb.start_soon(watch_search(bench, measured))
     await bench.write(CONTROL, 0)
@@ -503,6 +526,20 @@ async def idle_and_wake(bench, step, label):
               f"to the bias settling ({1e9 * lane.bias_settle:.2f} ns), {parts['stopped']:.1f} to rx_clk stopped, "
               f"{parts['wrong']:.1f} to wrong bits after settling, and {clean:.1f} ran clean before the last of "
               f"them; search ended {(ended - release) / word:.0f} words after pd release")
+
+    # Words from pd release until every 128-bit word on rx_word is right, through the end
+    # of the search; a wake that delivers no word after pd release never gets there.
+    delivered = [(time, right) for time, right in bench.rx_words if time >= release]
+    if delivered:
+        missed = [time for time, right in delivered if not right] + stopped
+        parts["rx_word"] = math.ceil((max(missed, default=release) - release) / word - 1e-9)
+    else:
+        parts["rx_word"] = 10 ** 6
+    first = delivered[0][0] if delivered else None
+    bench.log(f"{label}: dividers started in state {lane.divider_state}; rx_word right from {parts['rx_word']} words "
+              f"after pd release, the first word {'never came' if first is None else f'{(first - release) / word:.1f} words after it'}, "
+              f"{sum(not right for _, right in delivered)} words wrong")
+    lane.divider_states = []
     after = await bench.status()
     retrains = (after["trains"] - before["trains"]) % 16
     bench.check(f"{label}: no full training after wake", retrains == 0, str(retrains))
@@ -519,20 +556,26 @@ async def watch_search(bench, measured):
         measured.append((int(sequencer.code.value), signed(int(sequencer.eye_now.value), 40) * CURSOR_UNIT))
 
 
+# Each divider state wakes once after +0.05 UI of drift and once after -0.05 UI, so the
+# phase visits +0.05 UI and -0.05 UI from the trained phase twice each.
+WAKES = [(DRIFT_UI, 0), (-DRIFT_UI, 0), (-DRIFT_UI, 1), (DRIFT_UI, 1),
+         (DRIFT_UI, 2), (-DRIFT_UI, 2), (-DRIFT_UI, 3), (DRIFT_UI, 3)]
+
+
 async def wake_both_ways(bench, label):
-    """Wake after the phase moves +0.05 UI from the trained phase, back, and -0.05 UI from it."""
+    """Wake at every divider state, after the phase moves +0.05 UI and -0.05 UI from where the lane slept."""
     lane = bench.lane
     runs = []
-    for index, step in enumerate((DRIFT_UI, -DRIFT_UI, -DRIFT_UI), 1):
-        name = f"{label}, wake {index} after {step:+.2f} UI"
-        words, retrains, parts = await idle_and_wake(bench, step * lane.ui, name)
+    for index, (step, divider_state) in enumerate(WAKES, 1):
+        name = f"{label}, wake {index} after {step:+.2f} UI, divider state {divider_state}"
+        words, retrains, parts = await idle_and_wake(bench, step * lane.ui, name, divider_state)
         runs.append((step, words, retrains, parts))
     return runs
 
 
 def wake_figures(bench, runs):
     if not runs:
-        bench.figures.update({"wake_words": 10 ** 6, "wake_retrains": 10 ** 6})
+        bench.figures.update({"wake_words": 10 ** 6, "wake_retrains": 10 ** 6, "wake_rx_word_words": 10 ** 6})
         return
     bench.figures["wake_words"] = max(words for _, words, _, _ in runs)
     bench.figures["wake_retrains"] = sum(retrains for _, _, retrains, _ in runs)
@@ -540,6 +583,7 @@ def wake_figures(bench, runs):
     bench.figures["wake_words_minus"] = max(words for step, words, _, _ in runs if step < 0)
     for part in ("unsettled", "stopped", "wrong"):
         bench.figures[f"wake_{part}_words"] = max(parts.get(part, 10 ** 6) for _, _, _, parts in runs)
+    bench.figures["wake_rx_word_words"] = max(parts.get("rx_word", 10 ** 6) for _, _, _, parts in runs)
 
 
 @cocotb.test()

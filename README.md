@@ -110,13 +110,13 @@ make test    # the layout, unit tests, then signoff run on every configuration i
 
 | Bench | What it runs |
 |---|---|
-| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. The bench clocks and data stay idle while the bias settles, which ngspice crosses at 20 ps steps, and the clocks start at 18 ns (22 ns in the sampler deck, 15 ns in the lane deck), where a zero-current step-limit element (`benches/step_limit.va`) bounds the step to 4 ps. Each deck checks that the drain currents of its real tails have settled within 1% before its first measurement. Three small decks characterise the blocks. The pulse deck records a positive and a negative one-UI pulse from the driver through the channel, rx_term and ctle into both DFE cores and the monitor, with their clocks at one phase. The clock deck steps the interpolator through its 64 codes and records the clock at the samplers' pins. The sampler deck finds the decision instant and the thresholds at +h and -h. The model trains on them, rx_logic trains the lane model on Icarus, and the lane deck runs the whole transistor lane with PRBS7 through the channel from 4 ns before the clocks start. div_rst is released while the clocks are still idle, so the dividers start with them, and the bench compares the third and fourth words with the bits sent, at every PRBS7 offset and line rotation, in the word order that rx_datapath assembles. `benches/datapath_order.sv` reads that order from the RTL on Icarus on every run, with the word position against which rx_datapath counts each rx_mon bit, and the bench counts the rx_mon bits that differ from the data there. The bench clocks are a fundamental and a third harmonic, because the corners of trapezoid clocks set a third of the lane's time steps. No bench reads what another bench or run wrote. |
+| `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. The bench clocks and data stay idle while the bias settles, which ngspice crosses at 20 ps steps, and the clocks start at 18 ns (22 ns in the sampler deck, 15 ns in the lane deck), where a zero-current step-limit element (`benches/step_limit.va`) bounds the step to 4 ps. Each deck checks that the drain currents of its real tails have settled within 1% before its first measurement. Three small decks characterise the blocks. The pulse deck records a positive and a negative one-UI pulse from the driver through the channel, rx_term and ctle into both DFE cores and the monitor, with their clocks at one phase. The clock deck steps the interpolator through its 64 codes and records the clock at the samplers' pins. The sampler deck finds the decision instant and the thresholds at +h and -h. The model trains on them, rx_logic trains the lane model on Icarus, and the lane deck runs the whole transistor lane with PRBS7 through the channel from 4 ns before the clocks start. div_rst is released while the clocks are still idle, so the dividers start with them, and the bench compares the third and fourth words with the bits sent, at every PRBS7 offset and line rotation, in the word order that rx_datapath assembles. `benches/datapath_order.sv` reads that order from the RTL on Icarus on every run, with the word position against which rx_datapath counts each rx_mon bit, and the bench counts the rx_mon bits that differ from the data there. With `--release-after NS` the lane deck releases div_rst NS after its clocks start, with them running, and prints where the 2 GHz clock's edges fall in its period; `make divider-starts` runs it at tt at four releases one sampler clock period apart, one for each state the dividers can start in, outside CI. The bench clocks are a fundamental and a third harmonic, because the corners of trapezoid clocks set a third of the lane's time steps. No bench reads what another bench or run wrote. |
 | `benches/bias.py` | The bias with every vbn gate of the lane as its load, read from the netlists, from power-up and from pd release. Gates whose settings match apart from m are joined into one instance (462 devices in 12 instances). |
 | `benches/interp_tb.sp` | 64 codes at 8 GHz and at 4 GHz, each in one transient, with a real divider on the clock across every quadrant boundary. |
 | `benches/sampler_tb.sp` | One data sampler over mismatch, with its trim search in the deck. |
 | `benches/selforce.py` | The select override against the live select on the extracted core, and its state after power-up, in one 59.5 ns transient. The sampler clock holds until 28 ns, and the step is bounded to 10 ps through the power-up and from the clock start on. |
 | `benches/ctle_tb.sp` | CTLE gain, peaking, linearity and the residual under cal_short. |
-| `benches/logic.py` | Yosys synthesis of `rtl/` for sg13g2_stdcell, then the cocotb cases on Icarus against the lane model. |
+| `benches/logic.py` | Yosys synthesis of `rtl/` for sg13g2_stdcell, then the cocotb cases on Icarus against the lane model. The wake cases wake the lane at each of the four divider states after +0.05 UI and after -0.05 UI of drift, and count the words from pd release until the lane model's decisions are right and until every 128-bit word on rx_word is a run of PRBS7. |
 | `benches/channel.py` | Loss of the channel at 8 GHz, and its pulse response against an FFT of its S21. `--plot` redraws `doc/img/channel_loss.png`. |
 | `benches/*_tb.sp` | The other block testbenches, plain ngspice decks. `signoff sim corners/crossed.toml BENCH --corner C` runs them at any locked or crossed corner as benches `term`, `divider`, `cml2cmos` and `deser`. |
 
