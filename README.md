@@ -47,9 +47,9 @@ The lane, model, DFE loop, select-override and bias figures come from the clean-
 | Sampler offset before trim, worst of 20 samples | 35 mV | 48.75 mV | 25 mV | 25 mV | reported |
 | Sampler clock to output | 9.7 ps | 13.4 ps | 9.9 ps | 7.2 ps | 25 ps |
 | DFE loop, sampler clock to the other stream's mux output | 39.1 ps | 49.6 ps | 41.2 ps | 30.8 ps | 55 ps (62.5 ps on the core's own configuration) |
-| Interpolator INL at 8 GHz, backward steps | 4.42 deg, 0 | 2.58 deg, 0 | 3.45 deg, 0 | 8.69 deg, 0 | 15 deg, 0 |
-| Interpolator INL at 4 GHz | 6.90 deg | 5.53 deg | 5.50 deg | 11.22 deg | reported |
-| Sampler clock duty-cycle error | 0.12 ps | 0.08 ps | 0.21 ps | 0.13 ps | 2 ps |
+| Interpolator INL at 8 GHz, backward steps, with stand-in sampler and divider loads (`benches/interp_tb.sp`) | 4.42 deg, 0 | 2.58 deg, 0 | 3.45 deg, 0 | 8.69 deg, 0 | 15 deg, 0 |
+| Interpolator INL at 4 GHz, with the same stand-in loads | 6.90 deg | 5.53 deg | 5.50 deg | 11.22 deg | reported |
+| Sampler clock duty-cycle error, with the same stand-in loads | 0.12 ps | 0.08 ps | 0.21 ps | 0.13 ps | 2 ps |
 | Every tail within 1% after pd release, bias bench | 11.9 ns | 14.8 ns | 14.0 ns | 9.6 ns | 20 ns |
 | Unit tail at 0.3 V and 1.0 V of drain, over the corners | 90.8 to 109.1 uA | | | | 90 to 110 uA |
 | CTLE output under cal_short with 800 mVppd PRBS7 at the pads, over the corners | 0.029 to 0.082 mV | | | | 1 mV (project row) |
@@ -112,7 +112,7 @@ make test    # the layout, unit tests, then signoff run on every configuration i
 |---|---|
 | `benches/lane.py` | The `lane` and `model` benches. Every deck starts from zero with `tran ... uic` and the supplies ramped in, because the whole lane has no DC operating point. The bench clocks and data stay idle while the bias settles, which ngspice crosses at 20 ps steps, and the clocks start at 18 ns (22 ns in the sampler deck, 15 ns in the lane deck), where a zero-current step-limit element (`benches/step_limit.va`) bounds the step to 4 ps. Each deck checks that the drain currents of its real tails have settled within 1% before its first measurement. Three small decks characterise the blocks. The pulse deck records a positive and a negative one-UI pulse from the driver through the channel, rx_term and ctle into both DFE cores and the monitor, with their clocks at one phase. The clock deck steps the interpolator through its 64 codes and records the clock at the samplers' pins. The sampler deck finds the decision instant and the thresholds at +h and -h. The model trains on them, rx_logic trains the lane model on Icarus, and the lane deck runs the whole transistor lane with PRBS7 through the channel from 4 ns before the clocks start. div_rst is released while the clocks are still idle, so the dividers start with them, and the bench compares the third and fourth words with the bits sent, at every PRBS7 offset and line rotation, in the word order that rx_datapath assembles. `benches/datapath_order.sv` reads that order from the RTL on Icarus on every run, with the word position against which rx_datapath counts each rx_mon bit, and the bench counts the rx_mon bits that differ from the data there. With `--release-after NS` the lane deck releases div_rst NS after its clocks start, with them running, and prints where the 2 GHz clock's edges fall in its period; `make divider-starts` runs it at tt at four releases one sampler clock period apart, one for each state the dividers can start in, outside CI. The bench clocks are a fundamental and a third harmonic, because the corners of trapezoid clocks set a third of the lane's time steps. No bench reads what another bench or run wrote. |
 | `benches/bias.py` | The bias with every vbn gate of the lane as its load, read from the netlists, from power-up and from pd release. Gates whose settings match apart from m are joined into one instance (462 devices in 12 instances). |
-| `benches/interp_tb.sp` | 64 codes at 8 GHz and at 4 GHz, each in one transient, with a real divider on the clock across every quadrant boundary. |
+| `benches/interp_tb.sp` | 64 codes at 8 GHz and at 4 GHz, each in one transient, with a real divider on the clock across every quadrant boundary. clkbuf drives npn stand-ins for the samplers' and the divider's clock pairs, and vbn comes from an ideal 100 uA into one unit tail, so its INL and duty-cycle figures hold with those loads and not with the lane's. |
 | `benches/sampler_tb.sp` | One data sampler over mismatch, with its trim search in the deck. |
 | `benches/selforce.py` | The select override against the live select on the extracted core, and its state after power-up, in one 59.5 ns transient. The sampler clock holds until 28 ns, and the step is bounded to 10 ps through the power-up and from the clock start on. |
 | `benches/ctle_tb.sp` | CTLE gain, peaking, linearity and the residual under cal_short. |
