@@ -193,4 +193,4 @@ The wake count first ignored the time with rx_clk stopped and took a 40 ns bias 
 
 At ff_cold, the corner of least opening, the search after +0.05 UI of drift first ended 3 codes from the model's best code, where the logic bench allows one. Near code 0 the interpolator's codes there are 1.0 to 1.6 ps apart, so 0.05 UI moves the best code by 3, and E changes by only 1.6 mV over codes 61 to 1. One E measurement repeats only within 2 to 3 mV, so the search can't rank codes 0.4 mV apart. The kept code's E is 0.43 mV below the best and the lane stays error-free. No fix was made, and the check stays a listed miss.
 
-The wake count first looked at the lane model's decisions and not at the words that rx_datapath delivers, and the lane model drew a new line rotation at each divider start, which rx_datapath, resetting its rotation to 0 with dp_enable, kept until the sequencer realigned it. At REFCLK 125 MHz rx_word was right only 36 words after pd release at three divider states of four, against 15 at the fourth (bench ``logic`` with the wake case of each divider state). The lane has no such rotation: each divider state shifts the demuxes', the monitor retimer's and the deserialiser's clocks alike by whole periods of the sampler clock, which moves the word boundary in the data but not the line order. The transistor lane at tt, with div_rst released 0.5, 0.625, 0.75 and 0.875 ns after its clocks started, with them running (``make divider-starts``), put the 2 GHz clock's rising edges at 409, 34, 159 and 284 ps of its 500 ps period, one start in each divider state, and delivered rotation 0 every time, with 0 of 128 bits in error and 0 of 16 rx_mon bits away from their place. The lane model now moves the data, not the lines, with its divider state. The wake test runs every divider state after +0.05 UI and -0.05 UI of drift and counts the words until rx_word is right, 15 at every divider state. With eight wakes a case instead of three, the wake search misses its one-code check in 4 of 16 wakes (DR11).
+The wake count first looked at the lane model's decisions and not at the words that rx_datapath delivers, and the lane model drew a new line rotation at each divider start, which rx_datapath, resetting its rotation to 0 with dp_enable, kept until the sequencer realigned it. At REFCLK 125 MHz rx_word was right only 36 words after pd release at three divider states of four, against 15 at the fourth (bench ``logic`` with the wake case of each divider state). The lane has no such rotation: each divider state shifts the demuxes', the monitor retimer's and the deserialiser's clocks alike by whole periods of the sampler clock, which moves the word boundary in the data but not the line order. The transistor lane at tt, with div_rst released 0.5, 0.625, 0.75 and 0.875 ns after its clocks started, with them running (``make divider-starts`` on commit f5348a7), put the 2 GHz clock's rising edges at 409, 34, 159 and 284 ps of its 500 ps period, one start in each divider state, and delivered rotation 0 every time, with 0 of 128 bits in error and 0 of 16 rx_mon bits away from their place. The lane model now moves the data, not the lines, with its divider state. The wake test runs every divider state after +0.05 UI and -0.05 UI of drift and counts the words until rx_word is right, 15 at every divider state. With eight wakes a case instead of three, the wake search misses its one-code check in 4 of 16 wakes (DR11).
