@@ -20,25 +20,27 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/lane.sp` join
 
 The transistor lane carries PRBS7 from the bench driver through the channel to the 64-bit word without error at all four corners, with the interpolator code, tap codes and offset trims that rx_logic found on each corner's model. The data samplers and select muxes are the extraction of the drawn dfe_core (capacitance only). Every other block is its schematic with estimated wire loads. Model figures are estimates at 1e-12 with 0.5 ps rms random jitter, the 2 mV rms input noise and the sampler's own noise.
 
-The lane, model, DFE loop, select-override and bias figures come from the clean-clone CI run of commit 0f6cfd2, at each corner. The sampler figures per corner come from the `sampler` bench in the CI run of commit 5781ed9, the interpolator figures from the `interp` bench on commit d166dfb, and the CTLE figures from the CI run of commit 70d2c33. Those benches and the blocks they test are unchanged, and the CI run of 0f6cfd2 gave the same worst values (1.4 mV after trim, 13.4 ps clock to output, 8.69 deg of INL, 0.083 mV under cal_short). CI runs every one of these benches at every corner.
+The lane, model, DFE loop, select-override and bias figures come from the clean-clone CI run of commit 2d5bc73, at each corner. The sampler figures per corner come from the `sampler` bench in the CI run of commit 5781ed9, the interpolator figures from the `interp` bench on commit d166dfb, and the CTLE figures from the CI run of commit 70d2c33. Those benches and the blocks they test are unchanged, and the CI run of 2d5bc73 gave the same worst values (1.4 mV after trim, 13.4 ps clock to output, 8.69 deg of INL, 0.083 mV under cal_short). CI runs every one of these benches at every corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bits in error at 16 Gb/s, of 128 compared | 0 | 0 | 0 | 0 | 0, 127 bits or more |
-| Errors at the second-best word alignment | 64 | 64 | 64 | 64 | |
+| PRBS7 bits in error at 16 Gb/s, of 128 compared in rx_datapath's word order | 0 | 0 | 0 | 0 | 0, 127 bits or more |
+| Errors at the second-best word alignment or rotation | 12 | 12 | 12 | 12 | |
+| Rotation of rx_datapath's order that the lane delivers | 0 | 0 | 0 | 0 | |
+| rx_mon bits away from rx_datapath's monitor position, of 16 | 0 | 0 | 0 | 0 | 0 (project row) |
 | Decision instant of the extracted data sampler ahead of its clock crossing | 19.4 ps | 21.5 ps | 23.5 ps | 17.3 ps | |
 | Mean threshold offset of one core's +h and −h samplers at tap code 64, before trim | 2.0 mV | 3.5 mV | 3.6 mV | 0.5 mV | |
-| Eye height at the sampler input, trained phase, against ±h | 372 mV | 380 mV | 408 mV | 362 mV | 60 mV at the slow corners |
-| Eye width at the sampler input | 0.940 UI | 0.946 UI | 0.948 UI | 0.922 UI | |
-| Model against transistors, eye height | 0.3% | 1.1% | 2.3% | 1.2% | 20% |
-| Model against transistors, eye width | 0.4% | 0.7% | 0.6% | 0.9% | 20% |
+| Eye height at the sampler input, trained phase, against ±h | 372 mV | 380 mV | 403 mV | 362 mV | 60 mV at the slow corners |
+| Eye width at the sampler input | 0.940 UI | 0.946 UI | 0.947 UI | 0.922 UI | |
+| Model against transistors, eye height | 0.3% | 1.1% | 0.3% | 1.2% | 20% |
+| Model against transistors, eye width | 0.4% | 0.7% | 0.5% | 0.9% | 20% |
 | Energy at 16 Gb/s | 8.25 pJ/bit | 7.60 pJ/bit | 7.68 pJ/bit | 8.85 pJ/bit | 10 pJ/bit at tt |
-| VCC and VDD current of the lane | 51.9 and 2.00 mA | 50.3 and 1.82 mA | 50.8 and 1.83 mA | 52.9 and 2.18 mA | |
-| DR5 capture margins at the first demux latch, early and late | 43 and 74 ps | 36 and 80 ps | 40 and 77 ps | 48 and 71 ps | |
-| Latency from launch to the rx_clk edge that reads the word | 124.5 UI | 130.4 UI | 129.8 UI | 120.3 UI | |
+| VCC and VDD current of the lane | 51.9 and 2.00 mA | 50.3 and 1.82 mA | 50.9 and 1.83 mA | 52.9 and 2.18 mA | |
+| DR5 capture margins at the first demux latch, early and late | 43 and 74 ps | 36 and 80 ps | 39 and 77 ps | 48 and 71 ps | |
+| Latency from launch to the rx_clk edge that reads the word | 124.5 UI | 130.4 UI | 129.7 UI | 120.3 UI | |
 | Every monitored tail's current within 1%, and the first compared bit's sampling instant, in the lane deck | 12.6 and 18.6 ns | 16.1 and 18.6 ns | 9.2 and 18.6 ns | 10.4 and 18.6 ns | tail first |
 | Pads' mean differential voltage over one PRBS7 period | 3.0 mV | 3.1 mV | 3.1 mV | 2.9 mV | 5 mV |
-| Logic's code against the model's own search | −1 | 0 | 0 | −2 | |
+| Logic's code against the model's own search | −1 | 0 | −1 | −2 | |
 | Offset of the model's sampling instant from the transistors' | 1.4 ps | 0.8 ps | 1.5 ps | 1.6 ps | |
 | Horizontal opening at 16 Gb/s (model) | 0.754 UI | 0.761 UI | 0.765 UI | 0.738 UI | 0.25 UI (stretch 0.35) |
 | Horizontal opening at 8 Gb/s (model) | 0.860 UI | 0.861 UI | 0.877 UI | 0.850 UI | 0.35 UI |
@@ -56,15 +58,16 @@ The lane, model, DFE loop, select-override and bias figures come from the clean-
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| rx_logic self-checking bench | 1 failure (the wake search at ff_cold, listed in `signoff/pending`), exhausted flag raised, 0 unknown bits after reset | 0, 1, 0 | bench `logic`, CI of 0f6cfd2 |
-| Words from pd release until error-free after idle and ±0.05 UI of drift, at the least opening (ff_cold model) and on the channel pulse | 13, with no retraining (2 words of bias settling, 4 with rx_clk stopped) | 32 | bench `logic`, CI of 0f6cfd2 |
+| rx_logic self-checking bench | 4 failures (the wake search ends 2 codes from the model's best in 4 of 16 wakes, listed in `signoff/pending`), exhausted flag raised, 0 unknown bits after reset | 0, 1, 0 | bench `logic`, CI of 2d5bc73 |
+| Words from pd release until the lane model's decisions are error-free after idle and ±0.05 UI of drift, at every divider state, at the least opening (ff_cold model) and on the channel pulse | 13, with no retraining (2 words of bias settling, 4 with rx_clk stopped) | 32 | bench `logic`, CI of 2d5bc73 |
+| Words from pd release until every 128-bit word on rx_word is right, same wakes, REFCLK 125 MHz | 15 at every divider state and drift sign | 32 (project row) | same run |
 | Cursors measured by rx_logic's counters on a known pulse, largest error | 0.094 mV | 2.5 mV (project row) | same run |
-| Forced select-mux swing over its own swing, takeover | 1.008 to 1.011, 0.37 to 0.79 ns | 0.95, 3 ns | bench `selforce` on the extracted core at every corner, CI of 0f6cfd2 |
+| Forced select-mux swing over its own swing, takeover | 1.008 to 1.011, 0.37 to 0.79 ns | 0.95, 3 ns | bench `selforce` on the extracted core at every corner, CI of 2d5bc73 |
 | Live select left in the forced output, override base after power-up | 1.85 to 3.63 mV, 1.4 to 32.6 mV | 6 mV, 100 mV | same runs |
 | Channel loss at 8 GHz | 14.0 dB | 14 dB | `tests/test_channel.py` |
 | E of the Gaussian pulse, centre and 0.5 T early, over r−3 to r7 | 0.0549 and 0.0712 | 0.055 and 0.071 within 0.002 | `tests/test_model.py` |
 
-The planted model slip (`tests/faults/model_eye_off_by_one.patch`, the eye prediction reading each bit's voltage one bit early) is caught by `tests/test_model.py`, which applies it to a copy of the model and checks the eye prediction's known answer. The planted circuit slip that moves a model row, the CTLE's tail arrays netlisted with 3 units instead of 30 (`tests/faults/ctle_tail_tenth.patch`), closes `model.opening_16g_ui` to 0 to 0.086 UI over the corners against 0.738 to 0.765 UI without it, and the select override with one emitter leaves 8.0 to 21.2 mV in the forced output against 6 mV (faults of the CI run of commit 0f6cfd2). Every row that is not met yet is listed in `signoff/pending`, and `doc/corners.rst` gives the block benches at four crossed corners.
+The planted model slip (`tests/faults/model_eye_off_by_one.patch`, the eye prediction reading each bit's voltage one bit early) is caught by `tests/test_model.py`, which applies it to a copy of the model and checks the eye prediction's known answer. The planted circuit slip that moves a model row, the CTLE's tail arrays netlisted with 3 units instead of 30 (`tests/faults/ctle_tail_tenth.patch`), closes `model.opening_16g_ui` to 0 to 0.086 UI over the corners against 0.738 to 0.765 UI without it, and the select override with one emitter leaves 8.0 to 21.2 mV in the forced output against 6 mV, and the cursor counters paired one bit off read the cursors 66.6 mV wrong against 2.5 mV (faults of the CI run of commit 2d5bc73). Every row that is not met yet is listed in `signoff/pending`, and `doc/corners.rst` gives the block benches at four crossed corners.
 
 ![Model eye](doc/img/eye_tt.png) ![Model bathtub](doc/img/bathtub_16g_8g.png)
 
@@ -122,19 +125,20 @@ make test    # the layout, unit tests, then signoff run on every configuration i
 
 ### CPU time
 
-CI runs on two cores and must fit every bench of the specification in 180 CPU-minutes, so each deck is kept short. The clean-clone CI run of commit 0f6cfd2 took 156.2 CPU-minutes and 2002 s on eight cores, with both configurations ending SIGNOFF OPEN. The table gives each deck's CPU time at tt in that run, as the command benches' logs print it. The deck benches (`ctle`, `sampler`, `interp`) print none, and their figures are the user and system time of the whole `signoff sim signoff/lane.toml BENCH --corner tt` outside CI, on the same deck files. Every figure moves by 10 to 20% with the machine's load.
+CI runs on two cores and must fit every bench of the specification in 180 CPU-minutes, so each deck is kept short. The clean-clone CI run of commit 2d5bc73 took 200.5 CPU-minutes and 2387 s on eight cores, with both configurations ending SIGNOFF OPEN; the same decks took about 28% more CPU time on this machine than in the CI run of commit 0f6cfd2 (156.2 CPU-minutes), the whole lane at tt 878 CPU-s against 686, and the logic bench, which now wakes the lane eight times a case instead of three, took 429 CPU-s, and 677 under its planted fault, with which training and wakes run longer on the wrong cursors. The table gives each deck's CPU time at tt in that run, as the command benches' logs print it. The deck benches (`ctle`, `sampler`, `interp`) print none, and their figures are the user and system time of the whole `signoff sim signoff/lane.toml BENCH --corner tt` outside CI, on the same deck files. Every figure moves by 10 to 20% with the machine's load.
 
 | Bench | Deck | CPU-s at tt |
 |---|---|---|
-| `model` and `lane` | pulse responses (`pulse`) | 54 |
-| `model` and `lane` | sampling instants of 64 codes (`clock`) | 131 |
-| `model` and `lane` | decision instant and thresholds (`sampler`) | 70 |
-| `model` and `lane` | sampler noise (`sampler_noise`) | 2 |
-| `lane` | rx_logic's training on Icarus | 48 |
-| `lane` | the whole lane, 31.5 ns (`lane`) | 686 |
-| `bias` | power-up, idle and wake (`bias_tran`) | 6 |
-| `selforce` | both overrides and the power-up (`selforce_tran`) | 46 |
-| `dfe` | the unrolled loop, 72 bits (`dfe_tran`) | 53 |
+| `model` and `lane` | pulse responses (`pulse`) | 62 |
+| `model` and `lane` | sampling instants of 64 codes (`clock`) | 159 |
+| `model` and `lane` | decision instant and thresholds (`sampler`) | 62 |
+| `model` and `lane` | sampler noise (`sampler_noise`) | 3 |
+| `lane` | rx_logic's training on Icarus | 82 |
+| `lane` | the whole lane, 31.5 ns (`lane`) | 878 |
+| `bias` | power-up, idle and wake (`bias_tran`) | 9 |
+| `selforce` | both overrides and the power-up (`selforce_tran`) | 70 |
+| `dfe` | the unrolled loop, 72 bits (`dfe_tran`) | 76 |
+| `logic` | synthesis and the 12 cocotb cases (`cpu_s`) | 429 |
 | `ctle` | `benches/ctle_tb.sp` | 30 |
 | `sampler` | `benches/sampler_tb.sp`, 20 mismatch samples | 129 |
 | `interp` | `benches/interp_tb.sp` | 149 |
